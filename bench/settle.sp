@@ -11,7 +11,6 @@ escmerge DAC residue settling
 .include ../circuit/cap_array.spice
 .include ../circuit/plate_driver.spice
 
-.param vdd=1.2 vref=1.0 vcm=0.5
 .param tmove2=100n tmove3=600n tmove4=1100n
 .param tedge=31.25n twait=400n
 
@@ -21,7 +20,7 @@ VREFS vrefs 0 {vref}
 RREF  vrefs vref 100
 VCMS  vcms  0 {vcm}
 RCM   vcms  vcm 1k
-XDCM  vcm 0 cap_cmim w=44u l=44u                 $ 3 pF, the most VCM may carry
+XDCM  vcm 0 cap_cmim w=44u l=44u                 $ on-chip VCM decoupling of the top level
 
 * Plate controls as the logic's output bridges drive them
 VHI  hi  0 {vdd}

@@ -1,0 +1,29 @@
+* ----------------------------------------------------------------------------
+* fixture.inc  converter instance with its sources, for whole-converter benches
+* ----------------------------------------------------------------------------
+* The including deck sets tclk, res8 (0 or 1) and the input sources inps, inns.
+
+* Supplies and references through their source impedance
+VDD   vdd   0 {vdd}
+VREFS vrefs 0 {vref}
+RREF  vrefs vref 100
+VCMS  vcms  0 {vcm}
+RCM   vcms  vcm  1k
+
+* Inputs
+RINP  inps inp 1k
+RINN  inns inn 1k
+
+* Clock, reset and static pins
+VCLK  clks 0 pulse(0 {vdd} 10n 200p 200p {tclk/2-200p} {tclk})
+RCLK  clks clk 50
+VRST  rst_n 0 pwl(0 0 {2*tclk+25n} 0 {2*tclk+25.2n} {vdd})
+VRES8 res8  0 {res8*vdd}
+VT0   t0    0 0
+VT1   t1    0 0
+VT2   t2    0 {vdd}
+
+XADC vdd 0 vref vcm inp inn clk rst_n res8 t0 t1 t2 t0 t1 t2
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 drdy escmerge
+
+.save v(drdy) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)

@@ -1,0 +1,210 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  design review findings and their tests
+.. ----------------------------------------------------------------------------
+
+==========================
+escmerge design review
+==========================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit existed, and again after its first
+revision. Each finding below gives the failing case, its severity, the fix
+taken and the test or run that covers it. Where a part is not built yet the
+finding is marked open, and the part stands on the pending list of
+``signoff/pending``.
+
+The table below holds the findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The letter's merging order compares on part of the array, so with
+       Cp = 15 fF the second threshold falls near 0.26 V instead of 0.5 V.
+     - blocking
+     - 4 Cu sub-DAC, split after sampling and merged before comparison 3.
+     - Open: the model's per-step threshold error and the letter's order are
+       not built yet.
+   * - R2
+     - No circuit held the merged sub-DAC, so no row would notice its loss.
+     - blocking
+     - Sub-DAC (C2, D1, D0) with a transmission-gate merging switch per side.
+     - ``convert`` and ``dc10`` run the array with its merging switches; the
+       logic testbench checks the split and merge periods.
+   * - R3
+     - Full scale is alpha VREF, so a 1.0 V tone clips and the gain error at
+       0.6 V nears the first convert limit.
+     - serious
+     - convert judged against the ideal 2 Vpp line at inputs of 0.25 V or
+       less; SNDR tone 0.5 dB below the measured end transitions.
+     - ``convert``; ``dc10`` prints the gain error. Open: the trim bench's tone
+       level and end-code count.
+   * - R4
+     - A misread bit index leaves 248 to 256 codes missing, which the DC rows
+       pass.
+     - serious
+     - Every step names its decision and DOUT bit.
+     - Logic testbench ramp: each of the 1024 codes (256 in 8-bit mode)
+       exactly once, against the threshold equations.
+   * - R5
+     - A sign exchange can read -0.3 V as 511 and -0.6 V as 0.
+     - serious
+     - One rule for both signs: each move raises the lower node.
+     - Logic testbench ramp over both signs; ``convert`` at -0.25 V and
+       ``dc10`` at -0.9 and -0.64 V.
+   * - R6
+     - Separate P and N trim words cannot be told apart by a histogram.
+     - serious
+     - One trim word per capacitor drives the banks of both sides.
+     - The top level wires TRIM128 and TRIM64 to both arrays. Open: the trim
+       solver pytest.
+   * - R7
+     - Repeating the long runs per trim sample breaks the CI time budget.
+     - serious
+     - Short block runs per trim sample; faults on short benches.
+     - CI logs the CPU time of each bench. Open: trim samples.
+   * - R8
+     - A PMOS pair with a saturated tail does not fit under 1.08 V at 0.5 V
+       common mode at slow_cold.
+     - blocking
+     - Comparator judged by measured offset shift and noise at slow_cold.
+     - ``offset_cm_shift`` (``offset`` at slow_cold with mismatch samples);
+       ``comparator_noise`` at every corner.
+   * - R9
+     - A minimum-length gate cannot pass VCM at slow_cold.
+     - serious
+     - VCM switch of 10 um at 0.5 um length, the length of lowest threshold.
+     - ``convert`` prints the settled error of C128's bottom plate at every
+       corner; ``settle_residue``.
+   * - R10
+     - Large VCM decoupling recovers too slowly; three 3 ns poles overrun
+       the half period.
+     - serious
+     - VCM carries 3 pF on chip; poles of 2.5 ns.
+     - ``convert`` prints the VCM deviation at every latch edge at every
+       corner; ``settle_residue``.
+   * - R11
+     - Gate to bulk of a bootstrap exceeds the supply, and an uncascoded
+       pull-down sees 2.32 V.
+     - serious
+     - Rule on |Vgs|, |Vgd|, |Vds| with junctions reverse-biased; cascoded
+       pull-downs.
+     - ``stress_margin`` (``sfdr`` prints the margin).
+   * - R12
+     - Cp is not linear and mostly lies outside the array.
+     - serious
+     - The model takes the top node's charge curve from a transistor sweep.
+     - Open: the model.
+   * - R13
+     - A 6 um switch leaks up to 1.7 LSB over a hold at fast_hot.
+     - serious
+     - Switch near 1 um; hold leakage term in the model.
+     - ``hold_droop`` (``hold`` bench). Open: the model's leakage term.
+   * - R14
+     - The period map left the return of the plates to VCM undefined.
+     - minor
+     - Plates return to VCM in period 16, before the switches close.
+     - Logic testbench period map.
+   * - R15
+     - A saturated tail and 15 fF of Cp cannot both be met at slow_cold.
+     - serious
+     - Comparator sized at slow_cold first, its capacitance carried into the
+       gain budget.
+     - ``convert`` and ``dc10`` at slow_cold; README results give Cp and its
+       gain cost. Open: the model's Cp sweep.
+   * - R16
+     - Reset in track leaves the boost capacitor empty and the first result
+       invalid with DRDY high.
+     - serious
+     - Reset holds the switches open with the plates at VCM; DRDY only after a
+       full track; code 11 decodes to VCM.
+     - ``startup_convert`` and ``startup_drdy`` (``startup``); the Icarus reset
+       test.
+   * - R17
+     - Top-plate sampling passes the input common mode to the comparator.
+     - serious
+     - Common-mode range VCM +- 50 mV; offset measured to 0.55 V.
+     - ``convert_cm`` and ``offset_cm_shift``. Open: the model's offset at two
+       common modes.
+   * - R18
+     - The corner crossings were not planned.
+     - serious
+     - Crossings run outside CI as a make target, results recorded.
+     - Open: the crossing runs.
+   * - R19
+     - A trim word or RES8 changing mid-conversion corrupts it.
+     - minor
+     - RES8 registered at track start; DOUT[1:0] reads 0 in 8-bit mode.
+     - Logic testbench toggles RES8 at every cycle offset. Open: the trim
+       procedure's discarded conversion.
+   * - R20
+     - The stress figure was printed but held by nothing.
+     - minor
+     - Stress margin held at 0 or above for inputs from -0.1 V to VDD.
+     - ``stress_margin``.
+   * - R21
+     - The noise estimate depends fivefold on the upper frequency limit.
+     - serious
+     - Whole-band output noise over the low-frequency gain, plus the latch.
+     - ``comparator_noise``, method stated in the testbench.
+   * - R22
+     - 16 hits per code read up to 0.5 LSB of DNL from noise alone.
+     - serious
+     - Tester ramp of at least 256 hits per code.
+     - Open: the trim bench and its pytest.
+   * - R23
+     - Tracking that ends on the latch edge leaves the preamp 9 mV behind.
+     - serious
+     - Tracking ends on a falling edge, half a period before the first latch
+       edge.
+     - Logic testbench checks the edge.
+   * - R24
+     - A trim step of 5.5 sigma returns the nominal code; the kit's 2.2 um
+       cap_cmim draws TopMetal1 too narrow.
+     - minor
+     - 3-bit banks of 0.28, 0.54 and 1 Cu, code 4 nominal; TopMetal1 of at
+       least 1.64 um.
+     - ``trim_bank`` as built. Open: the trim pytests and the array's DRC.
+
+The second review worked three cases through the revised plan. All three
+held, and the table below gives their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - With the sub-DAC split until comparison 9, comparisons 3 to 8 divide
+       by 252 Cu, so an input of +1 mV reads 516 and codes 508 to 515 never
+       occur.
+     - serious
+     - The sub-DAC merges at its step 2 levels before comparison 3 in both
+       modes, so every later move divides by 256 Cu.
+     - Logic testbench ramp with the split charge model.
+   * - R26
+     - A slow VCM path leaves 1.9 LSB of residue at comparison 3 and a
+       missing code that the DC rows and the model cannot see.
+     - serious
+     - Project row on the residue at the latch edge against its settled
+       value, VCM and VREF loaded, at every corner.
+     - ``settle_residue``. Open: the residues as a model parameter.
+   * - R27
+     - VCM 1% above VREF/2 moves the second threshold by 5 mV, so codes 768,
+       769, 254 and 255 never occur, and every testbench uses exactly 0.5 V.
+     - serious
+     - VCM must equal VREF/2 within 0.5 mV (0.25 LSB), stated in the pin
+       table and the datasheet.
+     - Logic testbench case at VCM = VREF/2 +- 0.5 mV near codes 768 and 256.
