@@ -70,11 +70,12 @@ XWTN TOPN VSS cparasitic c=3f
 AIN [CLK RST_N RES8 CMPP CMPN] [DCLK DRST DRES8 DCMPP DCMPN] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 
-ASAR [DCLK DRST DRES8 DCMPP DCMPN]
-+ [DSAMPLE DMERGE
-+  DPU0 DPD0 DPU1 DPD1 DPU2 DPD2 DPU3 DPD3 DPU4 DPD4 DPU5 DPD5 DPU6 DPD6 DPU7 DPD7 DPU8 DPD8
-+  DNU0 DND0 DNU1 DND1 DNU2 DND2 DNU3 DND3 DNU4 DND4 DNU5 DND5 DNU6 DND6 DNU7 DND7 DNU8 DND8
-+  DD0 DD1 DD2 DD3 DD4 DD5 DD6 DD7 DD8 DD9 DDRDY] sar_logic
+* The model lists each vector most significant bit first.
+ASAR [DCMPN DCMPP DRES8 DRST DCLK]
++ [DDRDY DD9 DD8 DD7 DD6 DD5 DD4 DD3 DD2 DD1 DD0
++  DND8 DNU8 DND7 DNU7 DND6 DNU6 DND5 DNU5 DND4 DNU4 DND3 DNU3 DND2 DNU2 DND1 DNU1 DND0 DNU0
++  DPD8 DPU8 DPD7 DPU7 DPD6 DPU6 DPD5 DPU5 DPD4 DPU4 DPD3 DPU3 DPD2 DPU2 DPD1 DPU1 DPD0 DPU0
++  DMERGE DSAMPLE] sar_logic
 .model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
 
 AOUT [DSAMPLE DMERGE
