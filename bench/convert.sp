@@ -33,7 +33,7 @@ VINN inns 0 pwl(0 {vcm-vd1/2} {tc2} {vcm-vd1/2} {tc2+5n} {vcm-vd2/2} {tc3} {vcm-
 .save v(vcm) v(xadc.bp128) v(xadc.bn128)
 
 .control
-tran 1n 4.4u
+tran 1n 4.15u
 
 compose vdiff values -0.25 0.01 0.25 0.25
 let lsb       = 2*vref_c/1024

@@ -3,6 +3,12 @@
 * ----------------------------------------------------------------------------
 * The including deck sets tclk, res8 (0 or 1) and the input sources inps, inns.
 
+* Solver tolerance
+* Whole-converter runs use reltol=1e-3, which halves their CPU time. Against
+* reltol=1e-4 at typ, the top-plate difference at every latch edge moved by
+* less than 8 uV (0.004 LSB).
+.options reltol=1e-3
+
 * Supplies and references through their source impedance
 VDD   vdd   0 {vdd}
 VREFS vrefs 0 {vref}

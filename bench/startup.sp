@@ -3,8 +3,9 @@ escmerge first conversion from zero boost charge
 * startup.sp  first conversion after reset, from an uncharged start
 * ----------------------------------------------------------------------------
 * Every capacitor starts empty (uic). Reset is held for two clock periods and
-* the first conversion must follow a full track, so DRDY may not rise within
-* 16 periods of the reset release.
+* the first conversion must follow a full track. The earliest such result is
+* registered on F15, 14.5 periods after a track that starts at or after the
+* reset release, so an earlier DRDY counts as early.
 
 .include ../circuit/sample_switch.spice
 .include ../circuit/trim_bank.spice
@@ -43,7 +44,7 @@ else
   end
   let error = abs(code - 511.5 - vdiff_c/(2*vref_c/1024))
   let early = 0
-  if tready < trelease_c + 16*tclk_c
+  if tready < trelease_c + 14.5*tclk_c
     let early = 1
   end
   let periods = (tready - trelease_c)/tclk_c
