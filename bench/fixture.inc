@@ -6,8 +6,9 @@
 * Solver tolerance
 * Whole-converter runs use reltol=1e-3, which halves their CPU time. Against
 * reltol=1e-4 at typ, the top-plate difference at every latch edge moved by
-* less than 8 uV (0.004 LSB).
-.options reltol=1e-3
+* less than 8 uV (0.004 LSB). With the default vntol the slow_cold run stopped
+* on a time step too small during reset, so vntol is tightened.
+.options reltol=1e-3 vntol=1e-7
 
 * Supplies and references through their source impedance
 VDD   vdd   0 {vdd}
