@@ -242,10 +242,15 @@ module sar_logic_tb;
   // One conversion from period 16 to period 16. Result -1 means no DRDY or
   // more than one, and the DRDY period is returned for the caller's check.
   task automatic convert(input real vd, input bit mode8, output int code, output int at_period);
-    int pulses;
     vin[P] = VCM_NOMINAL + vd / 2.0;
     vin[N] = VCM_NOMINAL - vd / 2.0;
     res8   = mode8;
+    run_conversion(code, at_period);
+  endtask
+
+  // Sixteen periods; result -1 means no DRDY or more than one
+  task automatic run_conversion(output int code, output int at_period);
+    int pulses;
     pulses = drdy_pulses;
     repeat (16) @(posedge clk);
     #(PERIOD / 4.0);
@@ -337,14 +342,8 @@ module sar_logic_tb;
 
         for (int turn = 0; turn < 2; turn++) begin
           bit mode_expected;
-          int pulses;
           mode_expected = turn == 0 ? mode8 : !mode8;
-          pulses        = drdy_pulses;
-          repeat (16) @(posedge clk);
-          #(PERIOD / 4.0);
-          conversions++;
-          code      = drdy_pulses - pulses == 1 ? captured : -1;
-          at_period = drdy_period;
+          run_conversion(code, at_period);
           if (code != reference(vd, mode_expected) || at_period != (mode_expected ? 13 : 15)) begin
             res8_failures++;
             if (res8_failures <= SHOW)
