@@ -2,11 +2,21 @@
 # Makefile  escmerge build, tests and sign-off
 # ----------------------------------------------------------------------------
 
-PYTHON ?= python3
+# Python packages live in a project venv, which every target below puts first on PATH.
+VENV   := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test signoff array
+.PHONY: all test signoff array venv
 
 all: cosim
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 include mk/logic.mk
 
@@ -14,16 +24,16 @@ include mk/logic.mk
 # Generated netlists
 # ============================================================================
 
-array:
+array: venv
 	$(PYTHON) tools/gen_cap_array.py
 
 # ============================================================================
 # Tests and sign-off
 # ============================================================================
 
-test: cosim
+test: venv cosim
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s logic
 
-signoff: cosim
+signoff: venv cosim
 	signoff run signoff/escmerge.toml

@@ -23,8 +23,9 @@ XMD2P HOLDD   HOLDBD  VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 
 * Main switch
 * Minimum length leaks least here (reverse short-channel effect). The width is set by hold
-* leakage at fast_hot with the top plate near ground after step 2 (1.2 nA).
-XMS   VOUT GATE VIN VSS sg13_lv_nmos w=0.8u l=0.13u
+* leakage at fast_hot with the top plate near ground after step 2. At slow_cold Ron is about
+* 2.4 kohm on 2 pF, a 5 ns time constant against the 250 ns track.
+XMS   VOUT GATE VIN VSS sg13_lv_nmos w=0.65u l=0.13u
 
 * Boost capacitor, recharged to VDD in hold
 * Its bottom plate carries the larger parasitic, so it sits on the driven node.
