@@ -3,6 +3,8 @@
 * ----------------------------------------------------------------------------
 
 .control
+* trtol at its default, see fixture.inc
+set xtrtol=7
 tran 1n $&tstop_c
 
 let inputs = vector(8)

@@ -70,7 +70,8 @@ The table below holds the findings of the first review.
      - Repeating the long runs per trim sample breaks the CI time budget.
      - serious
      - Short block runs per trim sample; faults on short benches.
-     - CI logs the CPU time of each bench. Open: trim samples.
+     - CI logs the CPU time of each bench. Open: convert, dc10 and
+       dc10_2msps run over their budgets; trim samples.
    * - R8
      - A PMOS pair with a saturated tail does not fit under 1.08 V at 0.5 V
        common mode at slow_cold.
@@ -106,7 +107,7 @@ The table below holds the findings of the first review.
    * - R13
      - A 6 um switch leaks up to 1.7 LSB over a hold at fast_hot.
      - serious
-     - Switch near 1 um; hold leakage term in the model.
+     - Switch of 0.65 um; hold leakage term in the model.
      - ``hold_droop`` (``hold`` bench). Open: the model's leakage term.
    * - R14
      - The period map left the return of the plates to VCM undefined.
@@ -149,7 +150,9 @@ The table below holds the findings of the first review.
      - The stress figure was printed but held by nothing.
      - minor
      - Stress margin held at 0 or above for inputs from -0.1 V to VDD.
-     - ``stress_margin``.
+     - ``stress_margin``. Open: the margin is still negative (about -0.7 V
+       across the boost's gate pull-down at turn-off) and stands on the
+       pending list.
    * - R21
      - The noise estimate depends fivefold on the upper frequency limit.
      - serious

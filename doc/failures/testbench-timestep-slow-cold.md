@@ -1,0 +1,7 @@
+# dc8 and dc10 stopped on a time step too small at slow_cold
+
+In the clean-clone CI run of the commit that narrowed the sampling switch, dc8 and dc10 stopped at slow_cold with `Timestep too small` (step 1.25e-21 s), dc8 at 4.074 us and dc10 at 6.886 us. Both times lie about 1 ns after a rising CLK edge, while the latch regenerates. The rows dc8_inl and dc10_inl then had no value at that corner.
+
+The failure depends on the history of the time step: the same dc8 deck run alone with two more saved nodes, or cut off at 4.2 us, ran through. Run alone to its end, it failed again. On that deck, `rshunt=1e12`, `abstol=1e-10` and `reltol=1e-4` each ran through, and `itl4=100`, `vntol=1e-6` and `chgtol=1e-15` did not.
+
+Cause: ngspice lowers the truncation-error tolerance trtol from 7 to 1 whenever a deck holds XSPICE devices. With trtol at 1 one conversion rejected 644 of 3708 time points, and each rejection at a latch edge cuts the step again. Fix: every whole-converter testbench runs `set xtrtol=7` before its tran, which gives trtol its default back (see the solver note in the converter fixture). A conversion then rejects 130 time points, and dc8 at slow_cold ran through with the same eight codes as with `reltol=1e-4`. None of the options above is kept.
