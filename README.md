@@ -27,9 +27,34 @@ TRIM128[2:0], TRIM64[2:0] --> trim banks of both arrays
 
 The figures below come from the sign-off run of `.ci/run` (`signoff run signoff/escmerge.toml`), on the schematic with estimated junction and wire loads, at the four corners of the locked limits: typ (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and fast_hot (ff, 1.32 V, 105 C). Rows marked with a plus are the project's own.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Over the corners | Status |
+|---|---|---|---|---|
+| convert_typ | at most 16 LSB | 3.5 LSB at typ | typ only | met |
+| convert | at most 16 LSB | 4.5 LSB at slow_cold | 3.5 to 4.5 | met |
+| dc10_inl (eight DC inputs) | at most 3 LSB | 1.06 LSB at fast_hot | 0 to 1.06 | met |
+| dc10_offset (stretch) | none | -0.25 LSB at typ | -0.25 to 0 | measured |
+| dc10_gain (stretch) | none | 14.85 LSB at fast_hot | 13.0 to 14.85 (13.8 at typ) | measured |
+| dc8_inl (eight DC inputs) | at most 1 LSB | 0.607 LSB at typ | 0.405 to 0.607 | met |
+| dc10_2msps (stretch) | at most 3 LSB | 1.107 LSB at fast_hot | 0.822 to 1.107 | met |
+| model_agreement | at most 1 LSB | none | | not built (model) |
+| switch_sfdr | at least 70 dB | 86.4 dB at fast_hot | 86.4 to 96.8 | met |
+| comparator_noise | at most 400 uV rms | 318 uV rms at slow_hot | 264 to 318 | met (estimate, see noise) |
+| power | at most 80 uW | 23.7 uW at typ | typ only | met |
+| trim_sndr, trim_dnl, trim_sndr_59 | 57 dB, 0.5 LSB, 59 dB | none | | not built (model and trim) |
+| logic_bench | 0 failures | 0 | typ only | met |
+| logic_reset | 0 unknown outputs | 0 | typ only | met |
+| flow_setup_slack, flow_hold_slack, flow_violations, flow_area | 0 ns, 0 ns, 0, none | none | | not built (flow) |
+| settle_residue + | at most 0.25 LSB | 0.034 LSB at slow_hot | 0.009 to 0.034 | met |
+| convert_cm + | at most 16 LSB | 4.5 LSB at slow_hot | 3.5 to 4.5 | met |
+| hold_droop + | at most 0.25 LSB | 0.217 LSB at fast_hot | 0.011 to 0.217 | met |
+| stress_margin + | at least 0 V | -0.757 V at fast_hot | -0.757 to -0.691 | not met |
+| offset_cm_shift + | at most 0.5 mV | 0.107 mV at slow_cold | 0.010 to 0.107 (5 samples) | met |
+| startup_convert + | at most 16 LSB | 4.9 LSB at typ | 3.9 to 4.9 | met |
+| startup_drdy + | 0 | 0 | 0 at every corner | met |
 
-The full scale is plus or minus alpha VREF, with alpha set by the top node's capacitance outside the array (Cp). The preamp adds FULLSCALE_CP, so the measured gain error of dc10 at typ corresponds to a full scale of FULLSCALE_V.
+The noise figure is an estimate: ngspice has no periodic noise analysis, so the noise testbench takes the preamp's whole-band output noise at its decision point over its low-frequency gain and adds the latch's kT/C through that gain. The DC rows fit a line through eight inputs, so they do not show missing codes; the logic testbench does.
+
+The full scale is plus or minus alpha VREF, with alpha set by the top node's capacitance outside the array (Cp). The preamp adds about 22 fF to each top node, and with 21 fF of wiring and the switch's 0.8 fF, Cp is about 43 fF, so alpha = 256 / (256 + 1.6 + 43/7.6) = 0.972 by the equation. The measured gain error of dc10 at typ, 13.8 LSB, corresponds to alpha = 1 - 13.8/512 = 0.973, a full scale of plus or minus 0.973 V (0.971 to 0.975 V over the corners).
 
 ## 3. Pins
 
@@ -119,6 +144,12 @@ The project needs `signoff`, ngspice 45 with d_cosim and its vlnggen script, Ver
 
 ## 8. Open items
 
-OPEN_ITEMS
+The items below are open. `signoff/pending` lists the rows, cells and planted faults among them with their reasons, and the sign-off run ends in SIGNOFF OPEN until they close.
+
+- Not built: the Python model (model_agreement; its Cp sweep, hold leakage and settling residue terms), the production trim (trim_sndr, trim_dnl, trim_sndr_59), the SAR logic through the OpenROAD flow (flow_setup_slack, flow_hold_slack, flow_violations, flow_area), the drawn and extracted DAC array, and three planted faults: a circuit fault that moves a figure of the model, a circuit fault on a short testbench and a layout fault. The logic fault (C2 and D1 swapped) is built and caught.
+- Not met: stress_margin, -0.69 to -0.76 V. The cascoded gate pull-down of the sampling switch sees 1.8 to 2.1 V for about 100 ps at turn-off; six versions were tried, as the design failure note on the switch's discharge stress records. The margin covers the sampling switches' devices only; the merging switches and the rest of the converter are not checked for stress yet.
+- CPU time over the budget of the architecture: convert, 87 to 106 s against 1 min; dc10_2msps, 127 to 151 s against 2 min; sfdr at slow_cold, 226 s against 3 min. These are elapsed times of the CI run, in which signoff ran testbenches in parallel on the eight cores of the machine; run alone, convert took 66 s at typ and 79 s at slow_cold, and dc10_2msps 129 s at slow_cold, as the design failure note on the whole-converter CPU budget records.
+- signoff notes that the operating point of convert, dc8, dc10_2msps, sfdr and hold converged only through ngspice's transient fallback. Each of these runs resets or tracks before its first figure; no node set has been added.
+- Not run: the corner crossings, mismatch of the array and the switches (only the comparator offset has mismatch samples, five at slow_cold), and a linearity record with more than eight DC inputs.
 
 Design failures met on the way are kept in `doc/failures/`, and the design review with the test that covers each finding is in `doc/design_review.rst`.
