@@ -148,7 +148,7 @@ The items below are open. `signoff/pending` lists the rows, cells and planted fa
 
 - Not built: the Python model (model_agreement; its Cp sweep, hold leakage and settling residue terms), the production trim (trim_sndr, trim_dnl, trim_sndr_59), the SAR logic through the OpenROAD flow (flow_setup_slack, flow_hold_slack, flow_violations, flow_area), the drawn and extracted DAC array, and three planted faults: a circuit fault that moves a figure of the model, a circuit fault on a short testbench and a layout fault. The logic fault (C2 and D1 swapped) is built and caught.
 - Not met: stress_margin, -0.69 to -0.76 V. The cascoded gate pull-down of the sampling switch sees 1.8 to 2.1 V for about 100 ps at turn-off; six versions were tried, as the design failure note on the switch's discharge stress records. The margin covers the sampling switches' devices only; the merging switches and the rest of the converter are not checked for stress yet.
-- CPU time over the budget of the architecture: convert, 76 to 94 s against 1 min; dc10_2msps, 137 to 157 s against 2 min; sfdr at slow_cold, 243 s against 3 min. These are elapsed times of the CI run, in which signoff ran testbenches in parallel on the eight cores of the machine; run alone, convert took 66 s at typ and 79 s at slow_cold, and dc10_2msps 129 s at slow_cold, as the design failure note on the whole-converter CPU budget records.
+- CPU time over the budget of the architecture: over the corners and three CI runs of the same testbenches, convert took 76 to 106 s against 1 min, dc10_2msps 127 to 188 s against 2 min, and sfdr 163 to 302 s against 3 min. These are elapsed times, which vary from run to run because signoff runs testbenches in parallel on the eight cores of the machine; run alone, convert took 66 s at typ and 79 s at slow_cold, and dc10_2msps 129 s at slow_cold, as the design failure note on the whole-converter CPU budget records.
 - signoff notes that the operating point of convert, dc8, dc10_2msps, sfdr and hold converged only through ngspice's transient fallback. Each of these runs resets or tracks before its first figure; no node set has been added.
 - Not run: the corner crossings, mismatch of the array and the switches (only the comparator offset has mismatch samples, five at slow_cold), and a linearity record with more than eight DC inputs.
 
