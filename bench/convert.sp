@@ -33,8 +33,6 @@ VINN inns 0 pwl(0 {vcm-vd1/2} {tc2} {vcm-vd1/2} {tc2+5n} {vcm-vd2/2} {tc3} {vcm-
 .save v(vcm) v(xadc.bp128) v(xadc.bn128)
 
 .control
-* trtol at its default, see fixture.inc
-set xtrtol=7
 tran 1n 4.15u
 
 compose vdiff values -0.25 0.01 0.25 0.25

@@ -3,8 +3,6 @@
 * ----------------------------------------------------------------------------
 
 .control
-* trtol at its default, see fixture.inc
-set xtrtol=7
 tran 1n $&tstop_c
 
 let inputs = vector(8)

@@ -10,9 +10,9 @@
 * on a time step too small during reset, so vntol is tightened.
 .options reltol=1e-3 vntol=1e-7
 * ngspice cuts the truncation-error tolerance trtol from 7 to 1 whenever a deck
-* holds XSPICE devices, as the logic and its bridges are here. Each deck that
-* includes this file therefore runs 'set xtrtol=7' before its tran, which gives
-* trtol its default back: one conversion at typ took 2124 time points instead of
+* holds XSPICE devices, as the logic and its bridges are here. The sign-off
+* configuration sets xtrtol=7 in ngspice's start-up file for every run, which
+* gives trtol its default back: one conversion at typ took 2124 time points instead of
 * 3064 and 130 rejected instead of 644, the convert testbench's CPU fell from
 * 160 to 66 s at typ with the same codes, and C128's settled error and the VCM
 * deviation moved by under 5 uV. With trtol=1, dc8 and dc10 stopped on a time

@@ -23,8 +23,6 @@ escmerge analog power at 1 MS/s
 .save vdd#branch vrefs#branch vcms#branch
 
 .control
-* trtol at its default, see fixture.inc
-set xtrtol=7
 tran 1n $&tstop_c
 
 let icm = abs(vcms#branch)

@@ -23,8 +23,6 @@ VINN inns 0 {vcm-vdiff/2}
 .include $ROOT/bench/fixture.inc
 
 .control
-* trtol at its default, see fixture.inc
-set xtrtol=7
 tran 1n 1.6u uic
 
 let tready = -1

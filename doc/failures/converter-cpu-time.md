@@ -15,7 +15,7 @@ Two changes were tried on that deck, and neither is kept:
 
 ## trtol
 
-ngspice lowers trtol from 7 to 1 whenever a deck holds XSPICE devices, which is what made the 644 rejected points. With `set xtrtol=7` before the tran, the same conversion took 2124 accepted and 130 rejected time points, 3.3 iterations a point and 24 s instead of 42 s. The whole convert testbench at typ took 66 s instead of 160 s, with the same codes, and C128's settled error and the VCM deviation moved by under 5 uV. Every whole-converter testbench now does this. `method=trap` on top of it took the same time and is not used. The power row at typ moved from 22.2 to 23.7 uW, the only figure that moved by more than a code step; it is the integral of spiky supply currents over the time points, and the higher figure is kept.
+ngspice lowers trtol from 7 to 1 whenever a deck holds XSPICE devices, which is what made the 644 rejected points. With `set xtrtol=7` before the tran, the same conversion took 2124 accepted and 130 rejected time points, 3.3 iterations a point and 24 s instead of 42 s. The whole convert testbench at typ took 66 s instead of 160 s, with the same codes, and C128's settled error and the VCM deviation moved by under 5 uV. The sign-off configuration now sets it for every run. `method=trap` on top of it took the same time and is not used. The power row at typ moved from 22.2 to 23.7 uW, the only figure that moved by more than a code step; it is the integral of spiky supply currents over the time points, and the higher figure is kept.
 
 ## Still over
 

@@ -4,4 +4,4 @@ In the clean-clone CI run of the commit that narrowed the sampling switch, dc8 a
 
 The failure depends on the history of the time step: the same dc8 deck run alone with two more saved nodes, or cut off at 4.2 us, ran through. Run alone to its end, it failed again. On that deck, `rshunt=1e12`, `abstol=1e-10` and `reltol=1e-4` each ran through, and `itl4=100`, `vntol=1e-6` and `chgtol=1e-15` did not.
 
-Cause: ngspice lowers the truncation-error tolerance trtol from 7 to 1 whenever a deck holds XSPICE devices. With trtol at 1 one conversion rejected 644 of 3708 time points, and each rejection at a latch edge cuts the step again. Fix: every whole-converter testbench runs `set xtrtol=7` before its tran, which gives trtol its default back (see the solver note in the converter fixture). A conversion then rejects 130 time points, and dc8 at slow_cold ran through with the same eight codes as with `reltol=1e-4`. None of the options above is kept.
+Cause: ngspice lowers the truncation-error tolerance trtol from 7 to 1 whenever a deck holds XSPICE devices. With trtol at 1 one conversion rejected 644 of 3708 time points, and each rejection at a latch edge cuts the step again. Fix: the sign-off configuration sets `xtrtol=7` in ngspice's start-up file for every run, which gives trtol its default back (see the solver note in the converter fixture). A conversion then rejects 130 time points, and dc8 at slow_cold ran through with the same eight codes as with `reltol=1e-4`. None of the options above is kept.
