@@ -9,14 +9,15 @@
 * less than 8 uV (0.004 LSB). With the default vntol the slow_cold run stopped
 * on a time step too small during reset, so vntol is tightened.
 .options reltol=1e-3 vntol=1e-7
-* ngspice cuts the truncation-error tolerance trtol from 7 to 1 whenever a deck
-* holds XSPICE devices, as the logic and its bridges are here. The sign-off
-* configuration sets xtrtol=7 in ngspice's start-up file for every run, which
-* gives trtol its default back: one conversion at typ took 2124 time points instead of
-* 3064 and 130 rejected instead of 644, the convert testbench's CPU fell from
-* 160 to 66 s at typ with the same codes, and C128's settled error and the VCM
-* deviation moved by under 5 uV. With trtol=1, dc8 and dc10 stopped on a time
-* step too small at a latch edge at slow_cold.
+* ngspice cuts the truncation-error tolerance trtol from 7 to 1 whenever a
+* deck holds XSPICE devices, as the logic and its bridges are here. The
+* sign-off configuration sets xtrtol=7 in ngspice's start-up file for every run,
+* which gives trtol its default back. On the schematic, a scratch copy of the
+* convert deck cut to one conversion at typ took 2124 time points instead of
+* 3064 and 130 rejected instead of 644. The convert testbench (signoff sim at
+* typ) took 66 s of CPU instead of 160 s with the same codes, and C128's
+* settled error and the VCM deviation moved by under 5 uV. With trtol=1, dc8
+* and dc10 stopped on a time step too small at a latch edge at slow_cold.
 
 * Supplies and references through their source impedance
 VDD   vdd   0 {vdd}

@@ -150,9 +150,10 @@ The table below holds the findings of the first review.
      - The stress figure was printed but held by nothing.
      - minor
      - Stress margin held at 0 or above for inputs from -0.1 V to VDD.
-     - ``stress_margin``. Open: the margin is still negative (about -0.7 V
-       across the boost's gate pull-down at turn-off) and stands on the
-       pending list.
+     - ``stress_margin``. Open: the margin is still negative, -0.69 to
+       -0.76 V on the schematic in the sign-off run of ``.ci/run``, across
+       the boost's gate pull-down at turn-off, and stands on the pending
+       list.
    * - R21
      - The noise estimate depends fivefold on the upper frequency limit.
      - serious
