@@ -2,7 +2,7 @@
 
 escmerge is a 10-bit, 1 MS/s fully differential SAR ADC hard macro on IHP SG13G2 for a general-purpose microcontroller. It runs from one 1.2 V supply (1.08 to 1.32 V, -40 to 105 C), takes VREF = 1.0 V and VCM = 0.5 V from outside through their source impedance, and converts a differential input of nominally 2 Vpp. A static pin selects 10-bit or 8-bit conversions.
 
-The converter uses merged sub-DAC switching with a dummy LSB capacitor, after the letter "Variable resolution SAR ADC architecture with 99.6% reduction in switching energy over conventional scheme" (IEICE Electronics Express, vol. 12, no. 5). The first two comparisons switch no capacitor from VREF. Each array is split into a main DAC of 252 Cu and a sub-DAC of 4 Cu that takes its level from the first two decisions and merges before the third comparison. Every later move raises the comparator node that was found lower, so the common mode returns toward VCM.
+The converter uses merged sub-DAC switching with a dummy LSB capacitor, after the letter "Variable resolution SAR ADC architecture with 99.6% reduction in switching energy over conventional scheme" (IEICE Electronics Express, vol. 12, no. 5). The first two comparisons switch no capacitor from VREF. Each array is split into a main DAC of 252 Cu and a sub-DAC of 4 Cu. The sub-DAC is split from the top plate when tracking ends, takes its step 2 level from decision 1 with the rest of its side, and merges before the third comparison. Every later move raises the comparator node that was found lower, so the common mode returns toward VCM.
 
 The analog blocks are hand-written SPICE subcircuits on sg13_lv MOS and cap_cmim with estimated junction and wire loads. The conversion control is synthesisable SystemVerilog, run inside ngspice through d_cosim and Verilator. Nothing is drawn yet, so every figure in this datasheet comes from the schematic.
 
@@ -95,6 +95,8 @@ A conversion takes 16 CLK periods. Period p starts at its rising edge R_p and ha
 A move raises the node that the comparator found lower. A capacitor of the H side returns from ground to VCM, and a capacitor of the L side goes from VCM to VREF. D0 moves only at F_5. In 8-bit mode comparisons 1 to 8 are made, C4 moves by decision 7, DOUT is registered at F_13 and DRDY is high from F_13 to F_14. The plate controls are two bits per capacitor (10 selects VREF, 01 ground, 00 VCM), and the driver decodes the unused code 11 to VCM.
 
 The letter merges each part of the sub-DAC only at its own bit. With a fixed parasitic on the comparator node that moves the second threshold by a large fraction of full scale, so the sub-DAC here is only 4 Cu, and it merges before comparison 3 so that every move after step 2 divides by the whole 256 Cu.
+
+The split changes no code. Between the split at F_4 and the merge at F_6 the only plate move is step 2, which moves the main DAC and the sub-DAC of the H side alike, and the merge then moves the top node by about 0.12 mV (0.06 LSB, by the charge model of finding R30 in the review of the first landing). With a real Cp and no redundant step no other order works: a comparison made after a main-DAC move while the sub-DAC is still split sees that move 256/252 too large, 2 LSB for C128. A redundant step that would let the sub-DAC stay split through later comparisons is later work.
 
 ## 5. Blocks
 
