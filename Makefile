@@ -7,7 +7,7 @@ VENV   := build/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test signoff array venv
+.PHONY: all test signoff array layout-rules venv
 
 all: cosim
 
@@ -26,6 +26,15 @@ include mk/logic.mk
 
 array: venv
 	$(PYTHON) tools/gen_cap_array.py
+
+# ============================================================================
+# Layout rules the project measures itself
+# ============================================================================
+
+ARRAY_GDS ?= build/gds/cap_array.gds
+
+layout-rules: venv
+	$(PYTHON) tools/check_layout_rules.py $(ARRAY_GDS) cap_array
 
 # ============================================================================
 # Tests and sign-off
