@@ -7,7 +7,7 @@ VENV   := build/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test signoff array layout-rules venv
+.PHONY: all test signoff array layout-rules crossings venv
 
 all: cosim
 
@@ -46,3 +46,18 @@ test: venv cosim
 
 signoff: venv cosim
 	signoff run signoff/escmerge.toml
+
+# ============================================================================
+# Corner crossings, outside sign-off
+# ============================================================================
+
+# Each block's shortest testbench at the corners that the locked limits leave
+# out. The log is kept beside the run folder, which signoff empties first.
+CROSSING_CORNERS ?= ff_hot_low,ff_cold_high,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
+CROSSING_BENCHES ?= hold noise offset settle startup convert
+CROSSING_JOBS    ?= 3
+
+crossings: venv cosim
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  -j $(CROSSING_JOBS) --out build/crossings > build/crossings.log 2>&1; \
+	  status=$$?; cat build/crossings.log; exit $$status
