@@ -175,6 +175,12 @@ def test_two_wide_lines_count_once():
     assert results["M4.e"].violations == 1
 
 
+def test_two_wide_lines_between_basic_and_wide_space_fail():
+    results = pair_case(rules.METAL2, 0.5, 0.5, 0.22, 5.0).results()
+    assert results["M2.e"].violations == 1
+    assert results["M2.e"].worst == pytest.approx(0.22, abs=1e-6)
+
+
 @pytest.mark.parametrize("spaces", [(0.21, 0.15), (0.15, 0.21)])
 def test_closest_space_wins_in_either_order(spaces):
     drawing = Drawing()
