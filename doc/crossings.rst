@@ -107,8 +107,10 @@ five mismatch samples of its row at every crossing.
      - startup, convert
      - startup_convert, startup_drdy, convert, convert_cm
 
-The switch's SFDR and stress margin (sfdr, 3 to 5 min a corner), the DC-input
-sets and power were not run at the crossings.
+The sfdr testbench (the switch's SFDR and stress margin) takes about 3 min a
+corner, so it is left out of the default set and was run at the two crossings
+that move the switch's gate drive most (section 3.2). The DC-input sets and
+power were not run at the crossings.
 
 3. Results
 ==========
@@ -306,6 +308,35 @@ The ff_cold_high convert run also needed ``uic`` on its transient (section
 A convert run at reltol=1e-4 took 150 to 177 s of CPU and a startup run 49 to
 63 s. The whole crossing set is therefore near 25 CPU-minutes once the fixture
 runs at reltol=1e-4.
+
+3.2 Sampling switch at two crossings
+------------------------------------
+
+The sfdr testbench was run on its own with ``signoff sim bench/crossings.toml
+sfdr --corner ff_cold_high,ff_hot_low -j 2 --out build/crossings_sfdr``, on
+the same circuits. ``make crossings CROSSING_BENCHES=sfdr
+CROSSING_CORNERS=ff_cold_high,ff_hot_low`` repeats it. The runs took 181 and
+165 s, and their results are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Row
+     - ff_cold_high
+     - ff_hot_low
+     - Status
+   * - switch_sfdr, at least 70 dB
+     - 87.69 dB
+     - 87.61 dB
+     - met
+   * - stress_margin, at least 0 V
+     - -0.826 V
+     - -0.636 V
+     - not met, as at every locked corner
+
+At ff_cold_high the stress margin is 0.07 V worse than at fast_hot
+(-0.757 V), the worst locked corner.
 
 4. Failures
 ===========
