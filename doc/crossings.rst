@@ -108,8 +108,8 @@ five mismatch samples of its row at every crossing.
      - startup_convert, startup_drdy, convert, convert_cm
 
 The sfdr testbench (the switch's SFDR and stress margin) takes about 3 min a
-corner, so it is left out of the default set and was run at the two crossings
-that move the switch's gate drive most (section 3.2). The DC-input sets and
+corner, so it is left out of the default set. It was run at the two ff
+crossings of highest and lowest supply (section 3.2). The DC-input sets and
 power were not run at the crossings.
 
 3. Results
@@ -342,7 +342,8 @@ At ff_cold_high the stress margin is 0.07 V worse than at fast_hot
 ===========
 
 Two kinds of failure stopped runs at the crossings. Both are failures of the
-testbenches' solution, and no run that completed missed a row.
+testbenches' solution. Apart from stress_margin, which is missed at every
+corner, no run that completed missed a row.
 
 At ff_cold_high the hold testbench found no operating point for its 0.95 V
 case and the convert testbench none at all. Both start with the sampling
