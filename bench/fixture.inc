@@ -4,11 +4,11 @@
 * The including deck sets tclk, res8 (0 or 1) and the input sources inps, inns.
 
 * Solver tolerance
-* Whole-converter runs use reltol=1e-3, which halves their CPU time. Against
-* reltol=1e-4 at typ, the top-plate difference at every latch edge moved by
-* less than 8 uV (0.004 LSB). With the default vntol the slow_cold run stopped
-* on a time step too small during reset, so vntol is tightened.
-.options reltol=1e-3 vntol=1e-7
+* reltol stays at the sign-off setting of 1e-4. At 1e-3 the solver's error on a
+* 0.5 V node is a quarter LSB, and decisions near mid-scale followed the solver.
+* With the default vntol the slow_cold run stopped on a time step too small
+* during reset, so vntol is tightened.
+.options vntol=1e-7
 * ngspice cuts the truncation-error tolerance trtol from 7 to 1 whenever a
 * deck holds XSPICE devices, as the logic and its bridges are here. The
 * sign-off configuration sets xtrtol=7 in ngspice's start-up file for every run,

@@ -6,8 +6,9 @@ escmerge comparator input-referred noise estimate
 * taken at the operating point of a decision (0.5 V common mode, latch in reset
 * while the preamp settles). Its output noise is integrated from 1 kHz to 100 GHz
 * and divided by its low-frequency gain. The latch's own noise is taken as 2kT/C
-* of one integrating side (DP and RP), which bounds an integrating input pair from
-* above, and is referred to the input through the preamp gain.
+* of the node that its input pair integrates on (DP alone, since RP joins only
+* once the cross-coupled PMOS conducts), which bounds an integrating input pair
+* from above, and is referred to the input through the preamp gain.
 
 .include ../circuit/preamp.spice
 .include ../circuit/latch.spice
@@ -78,7 +79,7 @@ set out_10g = "$&out_10g"
 
 let g = ac1.gain_lf
 let kt = 1.380649e-23*(op1.temp + 273.15)
-let cint = abs(ac2.cdp + ac3.crp)
+let cint = abs(ac2.cdp)
 let pre_uv = $out_full/g*1e6
 let latch_uv = sqrt(2*kt/cint)/g*1e6
 let total_uv = sqrt(pre_uv^2 + latch_uv^2)
@@ -90,7 +91,9 @@ let cint_ff = cint*1e15
 echo "preamp_gain      = $&g"
 echo "preamp_f3_mhz    = $&f3_mhz"
 echo "cin_ff           = $&cin_ff"
+let crp_ff = abs(ac3.crp)*1e15
 echo "latch_cint_ff    = $&cint_ff"
+echo "latch_crp_ff     = $&crp_ff"
 echo "preamp_noise_uv  = $&pre_uv"
 echo "latch_noise_uv   = $&latch_uv"
 echo "band_ratio_10g   = $&band_ratio"
