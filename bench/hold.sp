@@ -37,15 +37,15 @@ VDN   dn    0 pwl(0 0 {tmove} 0 {tmove+200p} {vdd*step})
 
 XSW   in top sample vdd 0 sample_switch
 XA    top b128 b64 b32 b16 b8 b4 b2 bd1 bd0 hi lo lo hi lo lo hi vdd 0 cap_array
-XD128 lo dn b128 vref vcm vdd 0 plate_driver
-XD64  lo dn b64  vref vcm vdd 0 plate_driver
-XD32  lo dn b32  vref vcm vdd 0 plate_driver
-XD16  lo dn b16  vref vcm vdd 0 plate_driver
-XD8   lo dn b8   vref vcm vdd 0 plate_driver
-XD4   lo dn b4   vref vcm vdd 0 plate_driver
-XD2   lo dn b2   vref vcm vdd 0 plate_driver
-XDD1  lo dn bd1  vref vcm vdd 0 plate_driver
-XDD0  lo dn bd0  vref vcm vdd 0 plate_driver
+XD128 lo dn b128 vref vcm vdd 0 plate_driver wcm=8u
+XD64  lo dn b64  vref vcm vdd 0 plate_driver wcm=4u
+XD32  lo dn b32  vref vcm vdd 0 plate_driver wcm=2u
+XD16  lo dn b16  vref vcm vdd 0 plate_driver wcm=1u
+XD8   lo dn b8   vref vcm vdd 0 plate_driver wcm=0.5u
+XD4   lo dn b4   vref vcm vdd 0 plate_driver wcm=0.3u
+XD2   lo dn b2   vref vcm vdd 0 plate_driver wcm=0.3u
+XDD1  lo dn bd1  vref vcm vdd 0 plate_driver wcm=0.3u
+XDD0  lo dn bd0  vref vcm vdd 0 plate_driver wcm=0.3u
 
 * Comparator input, estimated
 XL    top 0 cparasitic c=10f

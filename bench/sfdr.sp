@@ -46,24 +46,24 @@ XAP topp bp128 bp64 bp32 bp16 bp8 bp4 bp2 bpd1 bpd0 hi lo lo hi lo lo hi vdd 0 c
 XAN topn bn128 bn64 bn32 bn16 bn8 bn4 bn2 bnd1 bnd0 hi lo lo hi lo lo hi vdd 0 cap_array
 
 * Bottom plates held at VCM (code 00)
-XDP128 lo lo bp128 vref vcm vdd 0 plate_driver
-XDP64  lo lo bp64  vref vcm vdd 0 plate_driver
-XDP32  lo lo bp32  vref vcm vdd 0 plate_driver
-XDP16  lo lo bp16  vref vcm vdd 0 plate_driver
-XDP8   lo lo bp8   vref vcm vdd 0 plate_driver
-XDP4   lo lo bp4   vref vcm vdd 0 plate_driver
-XDP2   lo lo bp2   vref vcm vdd 0 plate_driver
-XDPD1  lo lo bpd1  vref vcm vdd 0 plate_driver
-XDPD0  lo lo bpd0  vref vcm vdd 0 plate_driver
-XDN128 lo lo bn128 vref vcm vdd 0 plate_driver
-XDN64  lo lo bn64  vref vcm vdd 0 plate_driver
-XDN32  lo lo bn32  vref vcm vdd 0 plate_driver
-XDN16  lo lo bn16  vref vcm vdd 0 plate_driver
-XDN8   lo lo bn8   vref vcm vdd 0 plate_driver
-XDN4   lo lo bn4   vref vcm vdd 0 plate_driver
-XDN2   lo lo bn2   vref vcm vdd 0 plate_driver
-XDND1  lo lo bnd1  vref vcm vdd 0 plate_driver
-XDND0  lo lo bnd0  vref vcm vdd 0 plate_driver
+XDP128 lo lo bp128 vref vcm vdd 0 plate_driver wcm=8u
+XDP64  lo lo bp64  vref vcm vdd 0 plate_driver wcm=4u
+XDP32  lo lo bp32  vref vcm vdd 0 plate_driver wcm=2u
+XDP16  lo lo bp16  vref vcm vdd 0 plate_driver wcm=1u
+XDP8   lo lo bp8   vref vcm vdd 0 plate_driver wcm=0.5u
+XDP4   lo lo bp4   vref vcm vdd 0 plate_driver wcm=0.3u
+XDP2   lo lo bp2   vref vcm vdd 0 plate_driver wcm=0.3u
+XDPD1  lo lo bpd1  vref vcm vdd 0 plate_driver wcm=0.3u
+XDPD0  lo lo bpd0  vref vcm vdd 0 plate_driver wcm=0.3u
+XDN128 lo lo bn128 vref vcm vdd 0 plate_driver wcm=8u
+XDN64  lo lo bn64  vref vcm vdd 0 plate_driver wcm=4u
+XDN32  lo lo bn32  vref vcm vdd 0 plate_driver wcm=2u
+XDN16  lo lo bn16  vref vcm vdd 0 plate_driver wcm=1u
+XDN8   lo lo bn8   vref vcm vdd 0 plate_driver wcm=0.5u
+XDN4   lo lo bn4   vref vcm vdd 0 plate_driver wcm=0.3u
+XDN2   lo lo bn2   vref vcm vdd 0 plate_driver wcm=0.3u
+XDND1  lo lo bnd1  vref vcm vdd 0 plate_driver wcm=0.3u
+XDND0  lo lo bnd0  vref vcm vdd 0 plate_driver wcm=0.3u
 
 * Comparator input, estimated
 XLP topp 0 cparasitic c=10f

@@ -27,6 +27,9 @@ XARN TOPN BN128 BN64 BN32 BN16 BN8 BN4 BN2 BND1 BND0 MERGE
 * ----------------------------------------------------------------------------
 * Plate drivers
 * ----------------------------------------------------------------------------
+* The VCM switch width follows the capacitor (8 um for C128), so every plate
+* settles near 1 ns and an off switch leaks no more than its share. 0.3 um is
+* the floor for C4 and the sub-DAC.
 
 XDP128 PU0 PD0 BP128 VREF VCM VDD VSS plate_driver wcm=8u
 XDP64  PU1 PD1 BP64  VREF VCM VDD VSS plate_driver wcm=4u

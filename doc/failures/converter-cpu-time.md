@@ -20,3 +20,23 @@ ngspice lowers trtol from 7 to 1 whenever a deck holds XSPICE devices, which is 
 ## Still over
 
 Single runs with trtol at 7 (`signoff sim`, one bench at one corner) took 66 s for convert at typ and 79 s at slow_cold against 1 min, and 129 s for dc10_2msps at slow_cold against 2 min. dc10 at slow_cold (161 s), dc8 at fast_hot (137 s), power at typ (139 s) and startup at slow_cold (30 s) are within their budgets. The overruns stay open.
+
+## Back at reltol 1e-4
+
+The whole-converter testbenches went back to `reltol=1e-4`, because decisions near mid-scale followed the solver at 1e-3 (see the note on the solver tolerance). To win back part of the time the plate driver was cut from 23 to 15 MOS devices. The logic never sends code 11, which its testbench checks, so the decode no longer gives that code to VCM. It gives it to VREF alone: the VREF gate is an inverter of UP, and the ground and VCM gates are two-input NOR gates, so no code turns on two switches. The converter now holds 413 MOS devices, 270 of them in the drivers.
+
+The convert deck at typ, run alone with ngspice's `rusage all`, then took 10493 accepted and 2292 rejected time points and 102 s of analysis time, 91% of it loading the device models. 64% of the accepted points lie within 4 ns after a clock edge. Most of the rest are set by the 1 ns print step, and a 5 ns maximum step cut the run by 10% but moved C128's settled error from 0.028 to 0.124 mV and the VCM deviation from 0.026 to 0.122 mV, so it is not used. A 13-device driver that left code 11 undecoded (VREF and ground both on) took 104 s instead of 110 s in the same scratch deck and is not used either.
+
+The CPU times of single `signoff sim` runs at 1e-4 with the 15-device driver are listed below next to the last runs at 1e-3.
+
+| Testbench | Corner | At 1e-3, 23-device driver | At 1e-4, 15-device driver | Budget |
+|---|---|---|---|---|
+| convert | typ | 66 s | 114 s | 1 min |
+| convert | slow_cold | 79 s | 112 s | 1 min |
+| convert | fast_hot | | 111 s | 1 min |
+| dc10 | slow_cold | 161 s | 247 s | 4 min |
+| dc_mid | typ | | 232 s | |
+| dc_768 | fast_hot | | 232 s | |
+
+convert stays about twice over its budget, and dc10 at slow_cold is 7 s over. The remaining step would take the decode into the logic, which would send one enable per switch so that each gate needs only a skewed inverter (9 devices a driver, about 305 in the converter).
+
