@@ -5,13 +5,8 @@ escmerge comparator offset against input common mode
 * The offset is the input difference at which preamp and latch together change
 * their decision. A binary search runs one clock period of transient for each
 * step, so the latch's own offset and kickback are included at the input.
-*
-* The preamp's cross-coupled load is positive feedback. At each common mode the
-* preamp threshold is found by DC sweeps from below and from above, and the loop
-* gain of the load is taken from the output impedances at that threshold:
-* L = Z12 Z21 / (Z11 Z22), which reaches one where the outputs would latch. A
-* latched preamp would also settle its operating point on one side, which the
-* two sweeps show as hysteresis.
+* The preamp's cross-coupled load is positive feedback, so its threshold is
+* also approached from both sides, with the latch in reset as its load.
 
 .include ../circuit/preamp.spice
 .include ../circuit/latch.spice
@@ -41,61 +36,13 @@ XLATCH prep pren clk outp outn vdd 0 latch
 XWOP   outp 0 cparasitic c=5f
 XWON   outn 0 cparasitic c=5f
 
-* Output test currents, zero except in the loop-gain runs
-IOUTP 0 prep dc 0 ac 0
-IOUTN 0 pren dc 0 ac 0
-
 .nodeset v(outp)=0 v(outn)={vdd}
 .save v(outp) v(outn) v(prep) v(pren)
 
+.include $ROOT/bench/preamp_loop.inc
+
 .control
 let offsets = vector(2)
-let hysteresis = vector(2)
-let loop_gains = vector(2)
-let index = 0
-
-* ----------------------------------------------------------------------------
-* Preamp threshold from both sides and loop gain of its load
-* ----------------------------------------------------------------------------
-
-foreach level 0.25 0.55
-  alterparam cm = $level
-  alterparam vdiff = 0
-  reset
-  let start = $level - 0.02
-  let stop = $level + 0.02
-  dc vinp $&start $&stop 50u
-  let outdiff = v(prep) - v(pren)
-  meas dc rising when outdiff=0 cross=1
-  set rising = "$&rising"
-  dc vinp $&stop $&start -50u
-  let outdiff = v(prep) - v(pren)
-  meas dc falling when outdiff=0 cross=1
-  set falling = "$&falling"
-
-  * Impedances at the threshold of the rising sweep
-  alter vinp dc = $rising
-  alter ioutp ac = 1
-  ac lin 1 1k 1k
-  let zp = real(v(prep))
-  let zn = real(v(pren))
-  set z11 = "$&zp"
-  set z21 = "$&zn"
-  alter ioutp ac = 0
-  alter ioutn ac = 1
-  ac lin 1 1k 1k
-  let zp = real(v(prep))
-  let zn = real(v(pren))
-  set z12 = "$&zp"
-  set z22 = "$&zn"
-  alter ioutn ac = 0
-
-  setplot const
-  let hysteresis[index] = abs($rising - $falling)*1000
-  let loop_gains[index] = $z12*$z21/($z11*$z22)
-  let index = index + 1
-end
-
 let index = 0
 
 foreach level 0.25 0.55
@@ -128,11 +75,6 @@ foreach level 0.25 0.55
   let offsets[index] = (low + high)/2*1000
   let index = index + 1
 end
-
-let preamp_hysteresis_mv = vecmax(hysteresis)
-let preamp_loop_gain = vecmax(loop_gains)
-echo "preamp_hysteresis_mv = $&preamp_hysteresis_mv"
-echo "preamp_loop_gain = $&preamp_loop_gain"
 
 let offset_lo = offsets[0]
 let offset_hi = offsets[1]
