@@ -27,16 +27,20 @@ The whole-converter testbenches went back to `reltol=1e-4`, because decisions ne
 
 The convert deck at typ, run alone with ngspice's `rusage all`, then took 10493 accepted and 2292 rejected time points and 102 s of analysis time, 91% of it loading the device models. 64% of the accepted points lie within 4 ns after a clock edge. Most of the rest are set by the 1 ns print step, and a 5 ns maximum step cut the run by 10% but moved C128's settled error from 0.028 to 0.124 mV and the VCM deviation from 0.026 to 0.122 mV, so it is not used. A 13-device driver that left code 11 undecoded (VREF and ground both on) took 104 s instead of 110 s in the same scratch deck and is not used either.
 
-The CPU times of single `signoff sim` runs at 1e-4 with the 15-device driver are listed below next to the last runs at 1e-3.
+The user CPU times of single `signoff sim` runs at 1e-4 with the 15-device driver are listed below next to the last runs at 1e-3. Other simulations shared the machine during these runs.
 
 | Testbench | Corner | At 1e-3, 23-device driver | At 1e-4, 15-device driver | Budget |
 |---|---|---|---|---|
 | convert | typ | 66 s | 114 s | 1 min |
 | convert | slow_cold | 79 s | 112 s | 1 min |
+| convert | slow_hot | | 120 s | 1 min |
 | convert | fast_hot | | 111 s | 1 min |
 | dc10 | slow_cold | 161 s | 247 s | 4 min |
+| dc8 | fast_hot | 137 s | 214 s | 4 min |
+| dc10_2msps | slow_cold | 129 s | 221 s | 2 min |
+| power | typ | 139 s | 224 s | 3 min |
+| startup | slow_cold | 30 s | 42 s | |
 | dc_mid | typ | | 232 s | |
 | dc_768 | fast_hot | | 232 s | |
 
-convert stays about twice over its budget, and dc10 at slow_cold is 7 s over. The remaining step would take the decode into the logic, which would send one enable per switch so that each gate needs only a skewed inverter (9 devices a driver, about 305 in the converter).
-
+convert stays about twice over its budget, power and dc10_2msps are over theirs, and dc10 at slow_cold is 7 s over. The remaining step would take the decode into the logic, which would send one enable per switch so that each gate needs only a skewed inverter (9 devices a driver, about 305 in the converter).
