@@ -43,4 +43,4 @@ The user CPU times of single `signoff sim` runs at 1e-4 with the 15-device drive
 | dc_mid | typ | | 232 s | |
 | dc_768 | fast_hot | | 232 s | |
 
-convert stays about twice over its budget, power and dc10_2msps are over theirs, and dc10 at slow_cold is 7 s over. The remaining step would take the decode into the logic, which would send one enable per switch so that each gate needs only a skewed inverter (9 devices a driver, about 305 in the converter).
+convert stays about twice over its budget, power and dc10_2msps are over theirs, and dc10 at slow_cold is 7 s over. Taking the decode into the logic, which would send one enable per switch so that each gate needs only a skewed inverter, leaves 9 devices a driver and 305 in the converter. The same scratch deck with that decode made of XSPICE gates ahead of such drivers took 92 s instead of 110 s with the same codes, so that step alone would not reach the budget either, and it is not taken. The overruns stay open.
