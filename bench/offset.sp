@@ -5,6 +5,8 @@ escmerge comparator offset against input common mode
 * The offset is the input difference at which preamp and latch together change
 * their decision. A binary search runs one clock period of transient for each
 * step, so the latch's own offset and kickback are included at the input.
+* The preamp's cross-coupled load is positive feedback, so its threshold is
+* also approached from both sides, with the latch in reset as its load.
 
 .include ../circuit/preamp.spice
 .include ../circuit/latch.spice
@@ -35,7 +37,9 @@ XWOP   outp 0 cparasitic c=5f
 XWON   outn 0 cparasitic c=5f
 
 .nodeset v(outp)=0 v(outn)={vdd}
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(prep) v(pren)
+
+.include $ROOT/bench/preamp_loop.inc
 
 .control
 let offsets = vector(2)
@@ -78,6 +82,8 @@ let shift = abs(offset_hi - offset_lo)
 echo "offset_lo_mv = $&offset_lo"
 echo "offset_hi_mv = $&offset_hi"
 echo "shift_mv     = $&shift"
+let offset_max = vecmax(abs(offsets))
+echo "offset_max_mv = $&offset_max"
 .endc
 
 .end
