@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all test signoff array venv
 
-all: cosim
+all: cosim layout
 
 venv: $(VENV)/.installed
 
@@ -19,6 +19,7 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 include mk/logic.mk
+include mk/layout.mk
 
 # ============================================================================
 # Generated netlists
@@ -35,5 +36,5 @@ test: venv cosim
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s logic
 
-signoff: venv cosim
+signoff: venv cosim layout
 	signoff run signoff/escmerge.toml

@@ -2,25 +2,27 @@
 * cap_array.spice  one side of the split DAC, generated
 * ----------------------------------------------------------------------------
 * Typed out by tools/gen_cap_array.py; edit the script, not this file.
+* Wire loads come from the extracted layout (tools/draw_cap_array.py).
+
+.include trim_bank.spice
 
 .subckt cap_array TOP B128 B64 B32 B16 B8 B4 B2 BD1 BD0 MERGE TR128_0 TR128_1 TR128_2 TR64_0 TR64_1 TR64_2 VDD VSS
 
+* MERGE buffer
+XMIN MERGEB   MERGE  VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ first stage, minimum
+XMIP MERGEB   MERGE  VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMBN MERGEBUF MERGEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives one small gate
+XMBP MERGEBUF MERGEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
 * Merging switch
 * Small devices keep the top node's junction load low; the sub-DAC node is 30 fF.
-XMMN SUB MERGE  TOP VSS sg13_lv_nmos w=0.5u l=0.13u   $ 2 kohm near ground, 60 ps on 30 fF
-XMMP SUB MERGEB TOP VDD sg13_lv_pmos w=1u   l=0.13u   $ passes the top plate near 1.0 V
-XMIN MERGEB MERGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives two small gates
-XMIP MERGEB MERGE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMMN SUB MERGEBUF TOP VSS sg13_lv_nmos w=0.5u l=0.13u $ 2 kohm near ground, 60 ps on 30 fF
+XMMP SUB MERGEB   TOP VDD sg13_lv_pmos w=1u   l=0.13u $ passes the top plate near 1.0 V
 
 * Trim banks
 * C128 and C64 are drawn one unit short, so trim code 4 makes them whole.
 XT128 TOP B128 TR128_0 TR128_1 TR128_2 VDD VSS trim_bank
 XT64  TOP B64  TR64_0  TR64_1  TR64_2  VDD VSS trim_bank
-
-* Estimated wire loads
-* Top plates share routing in the ratio of their capacitance, so the split keeps its thresholds.
-XWTOP TOP VSS cparasitic c=18f
-XWSUB SUB VSS cparasitic c=0.3f
 
 * Units of 2.2 x 2.2 um (7.6 fF) match to 0.45%, so the untrimmed DNL stays near 0.2 LSB.
 
@@ -152,7 +154,6 @@ XUC128_124 TOP B128 cap_cmim w=2.2u l=2.2u
 XUC128_125 TOP B128 cap_cmim w=2.2u l=2.2u
 XUC128_126 TOP B128 cap_cmim w=2.2u l=2.2u
 XUC128_127 TOP B128 cap_cmim w=2.2u l=2.2u
-XWC128 B128 VSS cparasitic c=5.81f
 
 * C64, 63 units
 XUC64_1 TOP B64 cap_cmim w=2.2u l=2.2u
@@ -218,7 +219,6 @@ XUC64_60 TOP B64 cap_cmim w=2.2u l=2.2u
 XUC64_61 TOP B64 cap_cmim w=2.2u l=2.2u
 XUC64_62 TOP B64 cap_cmim w=2.2u l=2.2u
 XUC64_63 TOP B64 cap_cmim w=2.2u l=2.2u
-XWC64 B64 VSS cparasitic c=3.89f
 
 * C32, 32 units
 XUC32_1 TOP B32 cap_cmim w=2.2u l=2.2u
@@ -253,7 +253,6 @@ XUC32_29 TOP B32 cap_cmim w=2.2u l=2.2u
 XUC32_30 TOP B32 cap_cmim w=2.2u l=2.2u
 XUC32_31 TOP B32 cap_cmim w=2.2u l=2.2u
 XUC32_32 TOP B32 cap_cmim w=2.2u l=2.2u
-XWC32 B32 VSS cparasitic c=2.96f
 
 * C16, 16 units
 XUC16_1 TOP B16 cap_cmim w=2.2u l=2.2u
@@ -272,7 +271,6 @@ XUC16_13 TOP B16 cap_cmim w=2.2u l=2.2u
 XUC16_14 TOP B16 cap_cmim w=2.2u l=2.2u
 XUC16_15 TOP B16 cap_cmim w=2.2u l=2.2u
 XUC16_16 TOP B16 cap_cmim w=2.2u l=2.2u
-XWC16 B16 VSS cparasitic c=2.48f
 
 * C8, 8 units
 XUC8_1 TOP B8 cap_cmim w=2.2u l=2.2u
@@ -283,26 +281,21 @@ XUC8_5 TOP B8 cap_cmim w=2.2u l=2.2u
 XUC8_6 TOP B8 cap_cmim w=2.2u l=2.2u
 XUC8_7 TOP B8 cap_cmim w=2.2u l=2.2u
 XUC8_8 TOP B8 cap_cmim w=2.2u l=2.2u
-XWC8 B8 VSS cparasitic c=2.24f
 
 * C4, 4 units
 XUC4_1 TOP B4 cap_cmim w=2.2u l=2.2u
 XUC4_2 TOP B4 cap_cmim w=2.2u l=2.2u
 XUC4_3 TOP B4 cap_cmim w=2.2u l=2.2u
 XUC4_4 TOP B4 cap_cmim w=2.2u l=2.2u
-XWC4 B4 VSS cparasitic c=2.12f
 
 * C2, 2 units
 XUC2_1 SUB B2 cap_cmim w=2.2u l=2.2u
 XUC2_2 SUB B2 cap_cmim w=2.2u l=2.2u
-XWC2 B2 VSS cparasitic c=2.06f
 
 * D1, 1 unit
 XUD1_1 SUB BD1 cap_cmim w=2.2u l=2.2u
-XWD1 BD1 VSS cparasitic c=2.03f
 
 * D0, 1 unit
 XUD0_1 SUB BD0 cap_cmim w=2.2u l=2.2u
-XWD0 BD0 VSS cparasitic c=2.03f
 
 .ends cap_array

@@ -5,7 +5,7 @@
 .subckt trim_bank TOP PLATE T0 T1 T2 VDD VSS
 
 * Trim elements
-XC0 TOP E0 cap_cmim w=1.14u l=1.14u       $ 0.28 Cu, smallest cap_cmim the kit draws
+XC0 TOP E0 cap_cmim w=1.15u l=1.15u       $ 0.29 Cu, the smallest MIM of 1.3 um2 (MIM.f)
 XC1 TOP E1 cap_cmim w=1.6u  l=1.6u        $ 0.54 Cu
 XC2 TOP E2 cap_cmim w=2.2u  l=2.2u        $ 1 Cu, one unit: code 4 is nominal
 
@@ -30,10 +30,5 @@ XMG2P E2 T2B PLATE VDD sg13_lv_pmos w=0.5u l=0.13u
 XMD0 E0 T0B VSS VSS sg13_lv_nmos w=0.3u l=0.13u     $ minimum, static
 XMD1 E1 T1B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMD2 E2 T2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-
-* Wire loads
-XW0 E0 VSS cparasitic c=0.5f
-XW1 E1 VSS cparasitic c=0.5f
-XW2 E2 VSS cparasitic c=0.5f
 
 .ends trim_bank

@@ -29,33 +29,30 @@ HEAD = """\
 * cap_array.spice  one side of the split DAC, generated
 * ----------------------------------------------------------------------------
 * Typed out by tools/gen_cap_array.py; edit the script, not this file.
+* Wire loads come from the extracted layout (tools/draw_cap_array.py).
+
+.include trim_bank.spice
 
 .subckt cap_array {ports}
 
+* MERGE buffer
+XMIN MERGEB   MERGE  VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ first stage, minimum
+XMIP MERGEB   MERGE  VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMBN MERGEBUF MERGEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives one small gate
+XMBP MERGEBUF MERGEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
 * Merging switch
 * Small devices keep the top node's junction load low; the sub-DAC node is 30 fF.
-XMMN SUB MERGE  TOP VSS sg13_lv_nmos w=0.5u l=0.13u   $ 2 kohm near ground, 60 ps on 30 fF
-XMMP SUB MERGEB TOP VDD sg13_lv_pmos w=1u   l=0.13u   $ passes the top plate near 1.0 V
-XMIN MERGEB MERGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives two small gates
-XMIP MERGEB MERGE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMMN SUB MERGEBUF TOP VSS sg13_lv_nmos w=0.5u l=0.13u $ 2 kohm near ground, 60 ps on 30 fF
+XMMP SUB MERGEB   TOP VDD sg13_lv_pmos w=1u   l=0.13u $ passes the top plate near 1.0 V
 
 * Trim banks
 * C128 and C64 are drawn one unit short, so trim code 4 makes them whole.
 XT128 TOP B128 TR128_0 TR128_1 TR128_2 VDD VSS trim_bank
 XT64  TOP B64  TR64_0  TR64_1  TR64_2  VDD VSS trim_bank
 
-* Estimated wire loads
-* Top plates share routing in the ratio of their capacitance, so the split keeps its thresholds.
-XWTOP TOP VSS cparasitic c=18f
-XWSUB SUB VSS cparasitic c=0.3f
-
 * Units of 2.2 x 2.2 um (7.6 fF) match to 0.45%, so the untrimmed DNL stays near 0.2 LSB.
 """
-
-
-def bottom_load(units):
-    """Bottom-plate routing plus the MIM bottom plate's area over substrate."""
-    return 2 + 0.03 * units
 
 
 def netlist():
@@ -64,7 +61,6 @@ def netlist():
         lines.append(f"* {name}, {units} unit{'s' * (units > 1)}")
         for index in range(1, units + 1):
             lines.append(f"XU{name}_{index} {top} {port} cap_cmim {UNIT}")
-        lines.append(f"XW{name} {port} VSS cparasitic c={bottom_load(units):.2f}f")
         lines.append("")
     lines.append(".ends cap_array")
     return "\n".join(lines) + "\n"

@@ -1,0 +1,421 @@
+# ----------------------------------------------------------------------------
+# draw_cap_array.py  cap_array layout, one flat leaf cell
+# ----------------------------------------------------------------------------
+# Run as: klayout -zz -r tools/draw_cap_array.py -rd out=build/gds/cap_array.gds
+# with KLAYOUT_PATH set to the PDK's klayout folder (SG13_dev PCells).
+
+import os
+import pya
+
+OUT = globals().get("out") or os.environ.get("CAP_ARRAY_GDS", "build/gds/cap_array.gds")
+
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+top = ly.create_cell("cap_array")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+LAYER = {name: ly.layer(*spec) for name, spec in LAYERS.items()}
+PIN = {name: ly.layer(spec[0], 2) for name, spec in LAYERS.items() if name.startswith(("Metal", "Top"))}
+TEXT = {name: ly.layer(spec[0], 25) for name, spec in LAYERS.items() if name.startswith(("Metal", "Top"))}
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(LAYER[layer]).insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def port(layer, x, y, name, size=0.2):
+    top.shapes(PIN[layer]).insert(pya.Box(nm(x - size / 2), nm(y - size / 2), nm(x + size / 2), nm(y + size / 2)))
+    top.shapes(TEXT[layer]).insert(pya.Text(name, pya.Trans(nm(x), nm(y))))
+
+
+def pcell(name, params, x, y):
+    cell = ly.create_cell(name, "SG13_dev", params)
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(nm(x), nm(y))))
+    return cell
+
+
+# ============================================================================
+# Via stacks
+# ============================================================================
+
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUT = {"Metal1": ("Via1", 0.19, 0.40, 0.40), "Metal2": ("Via2", 0.19, 0.40, 0.40),
+       "Metal3": ("Via3", 0.19, 0.40, 0.40), "Metal4": ("Via4", 0.19, 0.40, 0.62),
+       "Metal5": ("TopVia1", 0.42, 0.62, 1.64), "TopMetal1": ("TopVia2", 0.90, 2.00, 2.00)}
+
+
+def stack(x, y, lower, upper):
+    """Vias from lower to upper metal at one point, with landing pads."""
+    for index in range(STACK.index(lower), STACK.index(upper)):
+        metal = STACK[index]
+        cut, size, pad_low, pad_high = CUT[metal]
+        square(metal, x, y, pad_low)
+        square(cut, x, y, size)
+        square(STACK[index + 1], x, y, pad_high)
+
+
+# ============================================================================
+# Unit array
+# ============================================================================
+
+PITCH = 4.0          # unit pitch; R24 asks for 3.64 um or more
+MIM = 2.2            # unit cap_cmim, 7.6 fF
+PLATE = 3.6          # Metal5 bottom plate, widened so nine Via4 rows fit
+STRIPE = 2.0         # TopMetal1 top-plate stripe, wide enough for TopVia2
+CORE = 16
+X0, Y0 = 0.0, 17.5   # centre of the ring's lower-left dummy
+
+
+def centre(row, col):
+    """Centre of core site (row, col); the ring sits at -1 and CORE."""
+    return X0 + (col + 1) * PITCH, Y0 + (row + 1) * PITCH
+
+
+# Bottom-plate nets and their Metal4 track in every row
+BOTTOM = ["B128", "B64", "B32", "B16", "B8", "B4", "B2", "BD1", "BD0"]
+UNITS = {"B128": 127, "B64": 63, "B32": 32, "B16": 16, "B8": 8, "B4": 4}
+
+
+def placement():
+    """Common-centroid map of core sites to nets.
+
+    Every unit has its partner at the point mirror through the array centre.
+    The two odd members (C128 and C64) share one mirror pair, and the two
+    spare sites are top-plate dummies at opposite corners.
+    """
+    site = {}
+    mirror = lambda rc: (CORE - 1 - rc[0], CORE - 1 - rc[1])
+
+    def pair(rc, first, second=None):
+        site[rc] = first
+        site[mirror(rc)] = second or first
+
+    pair((7, 7), "BD1", "BD0")
+    pair((7, 8), "B2")
+    pair((0, 0), "DUMMY")
+    half = [(r, c) for r in range(CORE) for c in range(CORE)
+            if (r, c) not in site and (r, c) < mirror((r, c))]
+    half.sort(key=lambda rc: ((rc[0] - 7.5) ** 2 + (rc[1] - 7.5) ** 2, rc))
+    pair(half.pop(0), "B128", "B64")
+
+    # Spread each weight over every radius by filling the largest deficit
+    total = {net: units // 2 for net, units in UNITS.items()}
+    left = dict(total)
+    for rc in half:
+        net = max(left, key=lambda n: (left[n] / total[n], total[n]))
+        left[net] -= 1
+        pair(rc, net)
+    assert all(count == 0 for count in left.values()), left
+    return site
+
+
+SITE = placement()
+
+# units, top-plate dummies and the sub-DAC island
+for (row, col), net in SITE.items():
+    x, y = centre(row, col)
+    pcell("cmim", {"w": "2.2u", "l": "2.2u"}, x - MIM / 2, y - MIM / 2)
+    square("Metal5", x, y, PLATE)
+    if net == "DUMMY":
+        # Shorted dummy: its bottom plate joins the top-plate stripe through TopVia1.
+        side = 1.45 if col == 0 else -1.45
+        square("TopVia1", x + side, y, 0.42)
+
+# top-plate stripes, split around the sub-DAC in rows 7 and 8
+for row in range(CORE):
+    y = centre(row, 0)[1]
+    spans = [(0, CORE - 1)] if row not in (7, 8) else [(0, 6), (9, CORE - 1)]
+    for first, last in spans:
+        box("TopMetal1", centre(row, first)[0] - STRIPE / 2, y - STRIPE / 2,
+            centre(row, last)[0] + STRIPE / 2, y + STRIPE / 2)
+sub_x = (centre(0, 7)[0] + centre(0, 8)[0]) / 2
+sub_y = (centre(7, 0)[1] + centre(8, 0)[1]) / 2
+box("TopMetal1", centre(0, 7)[0] - STRIPE / 2, centre(7, 0)[1] - STRIPE / 2,
+    centre(0, 8)[0] + STRIPE / 2, centre(8, 0)[1] + STRIPE / 2)
+
+# Metal4 tracks under each row, one per bottom net present, out to the buses
+BUS_PITCH = 0.9
+bus_x = {net: X0 - 4.2 - (len(BOTTOM) - 1 - index) * BUS_PITCH for index, net in enumerate(BOTTOM)}
+for row in range(CORE):
+    row_y = centre(row, 0)[1]
+    for index, net in enumerate(BOTTOM):
+        cols = [col for col in range(CORE) if SITE[(row, col)] == net]
+        if not cols:
+            continue
+        track_y = row_y - 1.64 + index * 0.41
+        box("Metal4", bus_x[net] - 0.2, track_y - 0.1, centre(row, max(cols))[0] + 0.2, track_y + 0.1)
+        for col in cols:
+            square("Via4", centre(row, col)[0], track_y, 0.19)
+        square("Via3", bus_x[net], track_y, 0.19)
+
+# ============================================================================
+# Dummy ring, both plates on VSS
+# ============================================================================
+
+RING = [(row, col) for row in range(-1, CORE + 1) for col in range(-1, CORE + 1)
+        if row in (-1, CORE) or col in (-1, CORE)]
+for row, col in RING:
+    x, y = centre(row, col)
+    pcell("cmim", {"w": "2.2u", "l": "2.2u"}, x - MIM / 2, y - MIM / 2)
+    dx, dy = (-1, 0) if col == -1 else (1, 0) if col == CORE else (0, -1) if row == -1 else (0, 1)
+    square("TopMetal1", x, y, STRIPE)
+    box("TopMetal1", x - STRIPE / 2 * abs(dy) + dx * 3.23, y - STRIPE / 2 * abs(dx) + dy * 3.23,
+        x + STRIPE / 2 * abs(dy), y + STRIPE / 2 * abs(dx))
+    square("TopVia1", x + dx * 2.6, y + dy * 2.6, 0.42)
+
+ring_x1, ring_y1 = centre(-1, -1)
+ring_x2, ring_y2 = centre(CORE, CORE)
+band = pya.Region(pya.Box(nm(ring_x1 - 3.3), nm(ring_y1 - 3.3), nm(ring_x2 + 3.3), nm(ring_y2 + 3.3)))
+band -= pya.Region(pya.Box(nm(ring_x1 + 1.8), nm(ring_y1 + 1.8), nm(ring_x2 - 1.8), nm(ring_y2 - 1.8)))
+top.shapes(LAYER["Metal5"]).insert(band)
+
+# bottom-plate buses and their ports
+BUS_BOTTOM = 1.0
+for net, x in bus_x.items():
+    box("Metal3", x - 0.2, BUS_BOTTOM, x + 0.2, centre(CORE - 1, 0)[1] + 1.8)
+    port("Metal3", x, BUS_BOTTOM + 0.2, net)
+
+# ============================================================================
+# Devices: one row, gates contacted below, nets on Metal2 tracks above
+# ============================================================================
+
+TRACK0 = 2.2
+TRACK_PITCH = 0.5
+TRACK = {"VSS": 0, "VDD": 1, "B128": 2, "B64": 3}
+BANK_TRACK = {name: 4 + index for index, name in
+              enumerate(["T0", "T1", "T2", "T0B", "T1B", "T2B", "E0", "E1", "E2"])}
+MERGE_TRACK = {name: 4 + index for index, name in
+               enumerate(["MERGE", "MERGEB", "MERGEBUF", "TOP", "SUB"])}
+
+terminals = []   # (net, track, x) for every contact that reaches a track
+gates = []       # x of every gate jumper on Metal3
+
+
+def track_y(index):
+    return TRACK0 + index * TRACK_PITCH
+
+
+def mos(kind, w, l, x, drain, gate, source, track):
+    """One transistor with its Activ lower-left at (x, 0); returns the next free x."""
+    pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, 0)
+    gate_x = x + 0.34 + l / 2
+    pad = max(l, 0.30)
+    box("GatPoly", gate_x - pad / 2, -0.67, gate_x + pad / 2, -0.37)
+    box("GatPoly", gate_x - l / 2, -0.40, gate_x + l / 2, -0.17)
+    square("Cont", gate_x, -0.52, 0.16)
+    square("Metal1", gate_x, -0.52, 0.40)
+    stack(gate_x, -0.52, "Metal1", "Metal3")
+    gates.append((gate, track[gate], gate_x))
+    terminals.append((drain, track[drain], x + 0.15))
+    terminals.append((source, track[source], x + 0.53 + l))
+    return x + 0.68 + l + 0.6
+
+
+def tap(kind, x, net):
+    if kind == "ptap1":
+        pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, x, 0)
+        terminals.append((net, TRACK[net], x + 0.39))
+        return x + 0.78 + 0.8
+    pcell("ntap1", {"w": "1u", "l": "1u"}, x, 0)
+    terminals.append((net, TRACK[net], x + 0.5))
+    return x + 1.0 + 0.8
+
+
+def well(x1, x2, first_pmos):
+    box("NWell", x1, -0.31, x2, 1.31)
+    box("pSD", first_pmos - 0.18, -0.30, x2 - 0.13, 1.30)
+
+
+def bank(x, plate, names):
+    """One trim bank: 3-bit binary elements with their switches."""
+    track = dict(TRACK, **{names[key]: index for key, index in BANK_TRACK.items()})
+    track[names["PLATE"]] = TRACK[plate]
+    n = lambda key: names[key]
+    x = tap("ptap1", x, "VSS")
+    for bit in range(3):
+        x = mos("nmos", 0.3, 0.13, x, n(f"T{bit}B"), n(f"T{bit}"), "VSS", track)
+    for bit in range(3):
+        x = mos("nmos", 0.5, 0.5, x, n(f"E{bit}"), n(f"T{bit}"), plate, track)
+    for bit in range(3):
+        x = mos("nmos", 0.3, 0.13, x, n(f"E{bit}"), n(f"T{bit}B"), "VSS", track)
+    x += 1.0
+    start = x - 0.6
+    x = tap("ntap1", x, "VDD")
+    first = x
+    for bit in range(3):
+        x = mos("pmos", 0.3, 0.13, x, n(f"T{bit}B"), n(f"T{bit}"), "VDD", track)
+    for bit in range(3):
+        x = mos("pmos", 0.5, 0.13, x, n(f"E{bit}"), n(f"T{bit}B"), plate, track)
+    well(start, x - 0.3, first)
+    return x + 1.0
+
+
+def bank_names(weight):
+    names = {f"T{bit}": f"TR{weight}_{bit}" for bit in range(3)}
+    names.update({f"T{bit}B": f"T{weight}_{bit}B" for bit in range(3)})
+    names.update({f"E{bit}": f"E{weight}_{bit}" for bit in range(3)})
+    names["PLATE"] = f"B{weight}"
+    return names
+
+
+ROW_X = X0 - 2.0
+bank128 = bank_names(128)
+x = bank(ROW_X, "B128", bank128)
+merge_x1 = x
+track = dict(TRACK, **MERGE_TRACK)
+x = tap("ptap1", x, "VSS")
+x = mos("nmos", 0.3, 0.13, x, "MERGEB", "MERGE", "VSS", track)
+x = mos("nmos", 0.3, 0.13, x, "MERGEBUF", "MERGEB", "VSS", track)
+x = mos("nmos", 0.5, 0.13, x, "SUB", "MERGEBUF", "TOP", track)
+x += 1.0
+start = x - 0.6
+x = tap("ntap1", x, "VDD")
+first = x
+x = mos("pmos", 0.6, 0.13, x, "MERGEB", "MERGE", "VDD", track)
+x = mos("pmos", 0.6, 0.13, x, "MERGEBUF", "MERGEB", "VDD", track)
+x = mos("pmos", 1.0, 0.13, x, "SUB", "MERGEB", "TOP", track)
+well(start, x - 0.3, first)
+merge_x2 = x
+bank64 = bank_names(64)
+x = bank(x + 1.0, "B64", bank64)
+row_end = x
+
+# ============================================================================
+# Trim capacitors above the device row
+# ============================================================================
+
+TRIM_Y = 11.0
+TRIM_SIZES = [1.15, 1.6, 2.2]   # 0.29, 0.54 and 1 Cu
+drops = []                     # (net, x, y) of Metal3 drops from above into the channel
+
+
+def clear_x(x, reach=0.7):
+    """Nearest x to the given one that keeps 0.7 um from every gate jumper and drop."""
+    taken = [gx for _, _, gx in gates] + [dx for _, dx, _ in drops]
+    for step in range(0, 30):
+        for candidate in (x + step * 0.1, x - step * 0.1):
+            if all(abs(candidate - other) >= reach for other in taken):
+                return candidate
+    raise RuntimeError(f"no free drop near x = {x}")
+
+
+def trim_caps(x_first, names):
+    xs = []
+    for bit, size in enumerate(TRIM_SIZES):
+        x = x_first + bit * 4.5
+        pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x - size / 2, TRIM_Y - size / 2)
+        square("Metal5", x, TRIM_Y, size + 1.2)
+        drop_x = clear_x(x)
+        drop_y = TRIM_Y - size / 2 - 0.25
+        stack(drop_x, drop_y, "Metal3", "Metal5")
+        box("Metal5", x, drop_y - 0.31, drop_x, drop_y + 0.31)
+        drops.append((names[f"E{bit}"], drop_x, drop_y))
+        xs.append(x)
+    return xs
+
+
+trim_left = trim_caps(X0 + 8.0, bank128)
+trim_right = trim_caps(merge_x2 + 6.0, bank64)
+
+top_x = [centre(0, 3)[0], centre(0, CORE - 4)[0]]
+box("TopMetal1", min(top_x + trim_left) - 1.0, TRIM_Y - 1.0, max(top_x + trim_right) + 1.0, TRIM_Y + 1.0)
+
+# top plate: TopMetal2 spines down to the trim strip, then a drop to the switch
+for x in top_x:
+    box("TopMetal2", x - 1.0, TRIM_Y - 1.0, x + 1.0, centre(CORE - 1, 0)[1] + 1.0)
+    square("TopVia2", x, TRIM_Y, 0.9)
+    for row in range(CORE):
+        square("TopVia2", x, centre(row, 0)[1], 0.9)
+port("TopMetal2", top_x[0], centre(CORE - 1, 0)[1], "TOP")
+
+top_drop = clear_x(sub_x + 3.5)
+stack(top_drop, TRIM_Y, "Metal3", "TopMetal1")
+drops.append(("TOP", top_drop, TRIM_Y))
+
+# sub-DAC: its own spine from the island down past the trim strip
+SUB_Y = 7.0
+box("TopMetal2", sub_x - 1.0, SUB_Y - 1.0, sub_x + 1.0, sub_y + 1.0)
+square("TopVia2", sub_x, sub_y, 0.9)
+sub_drop = clear_x(sub_x)
+stack(sub_drop, SUB_Y, "Metal3", "Metal5")
+box("Metal5", sub_x, SUB_Y - 0.31, sub_drop, SUB_Y + 0.31)
+stack(sub_x, SUB_Y, "Metal5", "TopMetal2")
+drops.append(("SUB", sub_drop, SUB_Y))
+
+# VSS up to the dummy ring's Metal5
+vss_x = clear_x(row_end + 1.0)
+stack(vss_x, ring_y1 - 2.9, "Metal3", "Metal5")
+drops.append(("VSS", vss_x, ring_y1 - 2.9))
+
+# ============================================================================
+# Channel wiring
+# ============================================================================
+
+for net, index, x in terminals:
+    y = track_y(index)
+    box("Metal1", x - 0.13, 0.1, x + 0.13, y + 0.15)
+    square("Via1", x, y, 0.19)
+
+for net, index, x in gates:
+    y = track_y(index)
+    box("Metal3", x - 0.14, -0.72, x + 0.14, y + 0.2)
+    square("Via2", x, y, 0.19)
+
+channel_index = {}
+for net, index, _ in terminals + gates:
+    channel_index.setdefault(net, index)
+for net, x, y in drops:
+    index = channel_index[net]
+    box("Metal3", x - 0.14, min(y, track_y(index) - 0.2), x + 0.14, max(y, track_y(index) + 0.2))
+    square("Via2", x, track_y(index), 0.19)
+
+spans = {}
+for net, index, x in terminals + gates + [(n, channel_index[n], x) for n, x, _ in drops]:
+    low, high = spans.get(net, (x, x))
+    spans[net] = (min(low, x), max(high, x))
+for net in ("B128", "B64"):
+    low, high = spans[net]
+    spans[net] = (min(low, bus_x[net]), high)
+    square("Via2", bus_x[net], track_y(TRACK[net]), 0.19)
+
+# Nets that share a track index lie in separate groups, so their spans must not meet.
+for net, (low, high) in spans.items():
+    y = track_y(channel_index[net])
+    box("Metal2", low - 0.2, y - 0.12, high + 0.2, y + 0.12)
+
+for name in list(bank128.values()) + list(bank64.values()) + ["MERGE", "VDD", "VSS"]:
+    if name.startswith("TR") or name in ("MERGE", "VDD", "VSS"):
+        low, high = spans[name]
+        port("Metal2", low - 0.1, track_y(channel_index[name]), name)
+
+# ============================================================================
+# Own overlap check of the drawn wiring
+# ============================================================================
+
+by_track = {}
+for net, (low, high) in spans.items():
+    by_track.setdefault(channel_index[net], []).append((low, high, net))
+for index, items in by_track.items():
+    items.sort()
+    for (low_a, high_a, net_a), (low_b, high_b, net_b) in zip(items, items[1:]):
+        if low_b - high_a < 0.7:
+            raise RuntimeError(f"track {index}: {net_a} meets {net_b}")
+
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+ly.write(OUT)
+print(f"wrote {OUT}, bbox {top.dbbox()}")
