@@ -7,7 +7,6 @@ escmerge whole-converter DC conversions
 * against the ideal 2 Vpp line, the fourth is printed on its own.
 
 .include ../circuit/sample_switch.spice
-.include ../circuit/trim_bank.spice
 .include ../circuit/cap_array.spice
 .include ../circuit/plate_driver.spice
 .include ../circuit/preamp.spice

@@ -4,7 +4,6 @@ escmerge sampling switch hold droop
 * ----------------------------------------------------------------------------
 
 .include ../circuit/sample_switch.spice
-.include ../circuit/trim_bank.spice
 .include ../circuit/cap_array.spice
 .include ../circuit/plate_driver.spice
 

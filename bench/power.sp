@@ -6,7 +6,6 @@ escmerge analog power at 1 MS/s
 * charge as it sources.
 
 .include ../circuit/sample_switch.spice
-.include ../circuit/trim_bank.spice
 .include ../circuit/cap_array.spice
 .include ../circuit/plate_driver.spice
 .include ../circuit/preamp.spice

@@ -7,7 +7,6 @@ escmerge DAC residue settling
 * judged at the next latch edge, 31.25 ns after it, against its value after a
 * further 400 ns.
 
-.include ../circuit/trim_bank.spice
 .include ../circuit/cap_array.spice
 .include ../circuit/plate_driver.spice
 

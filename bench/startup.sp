@@ -8,7 +8,6 @@ escmerge first conversion from zero boost charge
 * reset release, so an earlier DRDY counts as early.
 
 .include ../circuit/sample_switch.spice
-.include ../circuit/trim_bank.spice
 .include ../circuit/cap_array.spice
 .include ../circuit/plate_driver.spice
 .include ../circuit/preamp.spice
