@@ -91,12 +91,18 @@ BOTTOM = ["B128", "B64", "B32", "B16", "B8", "B4", "B2", "BD1", "BD0"]
 UNITS = {"B128": 127, "B64": 63, "B32": 32, "B16": 16, "B8": 8, "B4": 4}
 
 
+# Row pairs (row, CORE - 1 - row) from the outside in. Whole rows keep each
+# Metal4 track under its own plates, so the bottom plates barely couple.
+ROW_PAIRS = ["B128", "B64", "B128", "MIXED", "B128", "MIXED_ODD", "B32", "CENTRE"]
+CENTRE_ROW = ["B16"] * 4 + ["B8"] * 2 + ["B4", "BD1", "B2", "B4"] + ["B8"] * 2 + ["B16"] * 4
+
+
 def placement():
     """Common-centroid map of core sites to nets.
 
     Every unit has its partner at the point mirror through the array centre.
-    The two odd members (C128 and C64) share one mirror pair, and the two
-    spare sites are top-plate dummies at opposite corners.
+    The odd units of C128 and C64 share one mirror pair, and the two spare
+    sites are top-plate dummies.
     """
     site = {}
     mirror = lambda rc: (CORE - 1 - rc[0], CORE - 1 - rc[1])
@@ -105,22 +111,27 @@ def placement():
         site[rc] = first
         site[mirror(rc)] = second or first
 
-    pair((7, 7), "BD1", "BD0")
-    pair((7, 8), "B2")
-    pair((0, 0), "DUMMY")
-    half = [(r, c) for r in range(CORE) for c in range(CORE)
-            if (r, c) not in site and (r, c) < mirror((r, c))]
-    half.sort(key=lambda rc: ((rc[0] - 7.5) ** 2 + (rc[1] - 7.5) ** 2, rc))
-    pair(half.pop(0), "B128", "B64")
+    for row, kind in enumerate(ROW_PAIRS):
+        for col in range(CORE):
+            if kind == "MIXED":
+                pair((row, col), "B128" if col < 8 else "B64")
+            elif kind == "MIXED_ODD":
+                if col == 7:
+                    pair((row, col), "B128", "B64")
+                elif col == 8:
+                    pair((row, col), "DUMMY")
+                else:
+                    pair((row, col), "B128" if col < 7 else "B64")
+            elif kind == "CENTRE":
+                if col == 7:
+                    pair((row, col), "BD1", "BD0")
+                else:
+                    pair((row, col), CENTRE_ROW[col])
+            else:
+                pair((row, col), kind)
 
-    # Spread each weight over every radius by filling the largest deficit
-    total = {net: units // 2 for net, units in UNITS.items()}
-    left = dict(total)
-    for rc in half:
-        net = max(left, key=lambda n: (left[n] / total[n], total[n]))
-        left[net] -= 1
-        pair(rc, net)
-    assert all(count == 0 for count in left.values()), left
+    count = {net: list(site.values()).count(net) for net in set(site.values())}
+    assert count == dict(UNITS, B2=2, BD1=1, BD0=1, DUMMY=2), count
     return site
 
 
@@ -133,7 +144,7 @@ for (row, col), net in SITE.items():
     square("Metal5", x, y, PLATE)
     if net == "DUMMY":
         # Shorted dummy: its bottom plate joins the top-plate stripe through TopVia1.
-        side = 1.45 if col == 0 else -1.45
+        side = 1.45 if col < CORE - 1 else -1.45
         square("TopVia1", x + side, y, 0.42)
 
 # top-plate stripes, split around the sub-DAC in rows 7 and 8
