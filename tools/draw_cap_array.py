@@ -94,15 +94,16 @@ UNITS = {"B128": 127, "B64": 63, "B32": 32, "B16": 16, "B8": 8, "B4": 4}
 # Row pairs (row, CORE - 1 - row) from the outside in. Whole rows keep each
 # Metal4 track under its own plates, so the bottom plates barely couple.
 ROW_PAIRS = ["B128", "B64", "B128", "MIXED", "B128", "MIXED_ODD", "B32", "CENTRE"]
-CENTRE_ROW = ["B16"] * 4 + ["B8"] * 2 + ["B4", "BD1", "B2", "B4"] + ["B8"] * 2 + ["B16"] * 4
+CENTRE_ROW = ["B16"] * 4 + ["B8"] * 2 + ["VIA", "BD1", "B2", "B4"] + ["B8"] * 2 + ["B16"] * 4
 
 
 def placement():
     """Common-centroid map of core sites to nets.
 
     Every unit has its partner at the point mirror through the array centre.
-    The odd units of C128 and C64 share one mirror pair, and the two spare
-    sites are top-plate dummies.
+    The odd units of C128 and C64 share one mirror pair. The two spare sites
+    beside the sub-DAC hold no unit: they carry the sub-DAC node and the top
+    plate down to the merging switch underneath.
     """
     site = {}
     mirror = lambda rc: (CORE - 1 - rc[0], CORE - 1 - rc[1])
@@ -119,11 +120,13 @@ def placement():
                 if col == 7:
                     pair((row, col), "B128", "B64")
                 elif col == 8:
-                    pair((row, col), "DUMMY")
+                    pair((row, col), "B4")
                 else:
                     pair((row, col), "B128" if col < 7 else "B64")
             elif kind == "CENTRE":
-                if col == 7:
+                if col == 6:
+                    pair((row, col), "SUBVIA", "TOPVIA")
+                elif col == 7:
                     pair((row, col), "BD1", "BD0")
                 else:
                     pair((row, col), CENTRE_ROW[col])
@@ -131,7 +134,7 @@ def placement():
                 pair((row, col), kind)
 
     count = {net: list(site.values()).count(net) for net in set(site.values())}
-    assert count == dict(UNITS, B2=2, BD1=1, BD0=1, DUMMY=2), count
+    assert count == dict(UNITS, B2=2, BD1=1, BD0=1, SUBVIA=1, TOPVIA=1), count
     return site
 
 
@@ -139,23 +142,22 @@ SITE = placement()
 
 # units, top-plate dummies and the sub-DAC island
 for (row, col), net in SITE.items():
+    if net in ("SUBVIA", "TOPVIA"):
+        continue
     x, y = centre(row, col)
     pcell("cmim", {"w": "2.2u", "l": "2.2u"}, x - MIM / 2, y - MIM / 2)
     square("Metal5", x, y, PLATE)
-    if net == "DUMMY":
-        # Shorted dummy: its bottom plate joins the top-plate stripe through TopVia1.
-        side = 1.45 if col < CORE - 1 else -1.45
-        square("TopVia1", x + side, y, 0.42)
 
 # top-plate stripes, split around the sub-DAC in rows 7 and 8
 for row in range(CORE):
     y = centre(row, 0)[1]
-    spans = [(0, CORE - 1)] if row not in (7, 8) else [(0, 6), (9, CORE - 1)]
+    spans = {7: [(0, 5), (9, CORE - 1)], 8: [(0, 6), (9, CORE - 1)]}.get(row, [(0, CORE - 1)])
     for first, last in spans:
         box("TopMetal1", centre(row, first)[0] - STRIPE / 2, y - STRIPE / 2,
             centre(row, last)[0] + STRIPE / 2, y + STRIPE / 2)
-sub_x = (centre(0, 7)[0] + centre(0, 8)[0]) / 2
-sub_y = (centre(7, 0)[1] + centre(8, 0)[1]) / 2
+# sub-DAC island over its four units and the via site beside them
+box("TopMetal1", centre(0, 6)[0] - STRIPE / 2, centre(7, 0)[1] - STRIPE / 2,
+    centre(0, 8)[0] + STRIPE / 2, centre(7, 0)[1] + STRIPE / 2)
 box("TopMetal1", centre(0, 7)[0] - STRIPE / 2, centre(7, 0)[1] - STRIPE / 2,
     centre(0, 8)[0] + STRIPE / 2, centre(8, 0)[1] + STRIPE / 2)
 
@@ -210,8 +212,7 @@ TRACK_PITCH = 0.5
 TRACK = {"VSS": 0, "VDD": 1, "B128": 2, "B64": 3}
 BANK_TRACK = {name: 4 + index for index, name in
               enumerate(["T0", "T1", "T2", "T0B", "T1B", "T2B", "E0", "E1", "E2"])}
-MERGE_TRACK = {name: 4 + index for index, name in
-               enumerate(["MERGE", "MERGEB", "MERGEBUF", "TOP", "SUB"])}
+MERGE_TRACK = {name: 4 + index for index, name in enumerate(["MERGE", "MERGEB", "MERGEBUF"])}
 
 terminals = []   # (net, track, x) for every contact that reaches a track
 gates = []       # x of every gate jumper on Metal3
@@ -221,19 +222,28 @@ def track_y(index):
     return TRACK0 + index * TRACK_PITCH
 
 
-def mos(kind, w, l, x, drain, gate, source, track):
-    """One transistor with its Activ lower-left at (x, 0); returns the next free x."""
-    pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, 0)
+def device(kind, w, l, x, y):
+    """One transistor, Activ lower-left at (x, y), gate contacted below up to Metal3.
+
+    Returns the x of its left diffusion, gate and right diffusion.
+    """
+    pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, y)
     gate_x = x + 0.34 + l / 2
     pad = max(l, 0.30)
-    box("GatPoly", gate_x - pad / 2, -0.67, gate_x + pad / 2, -0.37)
-    box("GatPoly", gate_x - l / 2, -0.40, gate_x + l / 2, -0.17)
-    square("Cont", gate_x, -0.52, 0.16)
-    square("Metal1", gate_x, -0.52, 0.40)
-    stack(gate_x, -0.52, "Metal1", "Metal3")
+    box("GatPoly", gate_x - pad / 2, y - 0.67, gate_x + pad / 2, y - 0.37)
+    box("GatPoly", gate_x - l / 2, y - 0.40, gate_x + l / 2, y - 0.17)
+    square("Cont", gate_x, y - 0.52, 0.16)
+    square("Metal1", gate_x, y - 0.52, 0.40)
+    stack(gate_x, y - 0.52, "Metal1", "Metal3")
+    return x + 0.15, gate_x, x + 0.53 + l
+
+
+def mos(kind, w, l, x, drain, gate, source, track):
+    """One transistor of the device row; returns the next free x."""
+    drain_x, gate_x, source_x = device(kind, w, l, x, 0)
     gates.append((gate, track[gate], gate_x))
-    terminals.append((drain, track[drain], x + 0.15))
-    terminals.append((source, track[source], x + 0.53 + l))
+    terminals.append((drain, track[drain], drain_x))
+    terminals.append((source, track[source], source_x))
     return x + 0.68 + l + 0.6
 
 
@@ -292,14 +302,12 @@ track = dict(TRACK, **MERGE_TRACK)
 x = tap("ptap1", x, "VSS")
 x = mos("nmos", 0.3, 0.13, x, "MERGEB", "MERGE", "VSS", track)
 x = mos("nmos", 0.3, 0.13, x, "MERGEBUF", "MERGEB", "VSS", track)
-x = mos("nmos", 0.5, 0.13, x, "SUB", "MERGEBUF", "TOP", track)
 x += 1.0
 start = x - 0.6
 x = tap("ntap1", x, "VDD")
 first = x
 x = mos("pmos", 0.6, 0.13, x, "MERGEB", "MERGE", "VDD", track)
 x = mos("pmos", 0.6, 0.13, x, "MERGEBUF", "MERGEB", "VDD", track)
-x = mos("pmos", 1.0, 0.13, x, "SUB", "MERGEB", "TOP", track)
 well(start, x - 0.3, first)
 merge_x2 = x
 bank64 = bank_names(64)
@@ -341,7 +349,7 @@ def trim_caps(x_first, names):
 
 
 trim_left = trim_caps(X0 + 8.0, bank128)
-trim_right = trim_caps(merge_x2 + 6.0, bank64)
+trim_right = trim_caps(max(merge_x2 + 6.0, centre(0, 10)[0]), bank64)
 
 top_x = [centre(0, 3)[0], centre(0, CORE - 4)[0]]
 box("TopMetal1", min(top_x + trim_left) - 1.0, TRIM_Y - 1.0, max(top_x + trim_right) + 1.0, TRIM_Y + 1.0)
@@ -354,19 +362,78 @@ for x in top_x:
         square("TopVia2", x, centre(row, 0)[1], 0.9)
 port("TopMetal2", top_x[0], centre(CORE - 1, 0)[1], "TOP")
 
-top_drop = clear_x(sub_x + 3.5)
-stack(top_drop, TRIM_Y, "Metal3", "TopMetal1")
-drops.append(("TOP", top_drop, TRIM_Y))
+# ============================================================================
+# Merging switch under the sub-DAC
+# ============================================================================
+# The switch sits under the array so the sub-DAC node stays short: its fixed
+# load must keep the same share of its capacitance as the top plate's does, or
+# the merge moves the H side's top plate.
 
-# sub-DAC: its own spine from the island down past the trim strip
-SUB_Y = 7.0
-box("TopMetal2", sub_x - 1.0, SUB_Y - 1.0, sub_x + 1.0, sub_y + 1.0)
-square("TopVia2", sub_x, sub_y, 0.9)
-sub_drop = clear_x(sub_x)
-stack(sub_drop, SUB_Y, "Metal3", "Metal5")
-box("Metal5", sub_x, SUB_Y - 0.31, sub_drop, SUB_Y + 0.31)
-stack(sub_x, SUB_Y, "Metal5", "TopMetal2")
-drops.append(("SUB", sub_drop, SUB_Y))
+SWITCH_Y = centre(7, 0)[1] - 0.2
+sub_site = centre(7, 6)
+top_site = centre(8, 9)
+SUB_LINE = SWITCH_Y + 1.7
+TOP_LINE = SWITCH_Y + 2.3
+
+
+def site_stack(site, net_line):
+    """TopMetal1 down to Metal2 at a via site, Metal4 on a free track slot."""
+    x, y = site
+    slot = y - 1.64 + 0.41
+    stack(x, y, "Metal5", "TopMetal1")
+    box("Metal5", x - 0.31, slot - 0.31, x + 0.31, y + 0.31)
+    stack(x, slot, "Metal2", "Metal5")
+    box("Metal2", x - 0.12, min(slot, net_line), x + 0.12, max(slot, net_line))
+
+
+site_stack(sub_site, SUB_LINE)
+site_stack(top_site, TOP_LINE)
+
+nmos_x = sub_site[0] + 2.2
+tap_x = nmos_x - 1.6
+pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, tap_x, SWITCH_Y)
+n_drain, n_gate, n_source = device("nmos", 0.5, 0.13, nmos_x, SWITCH_Y)
+ntap_x = nmos_x + 2.6
+pcell("ntap1", {"w": "1u", "l": "1u"}, ntap_x, SWITCH_Y)
+pmos_x = ntap_x + 1.8
+p_drain, p_gate, p_source = device("pmos", 1.0, 0.13, pmos_x, SWITCH_Y)
+box("NWell", ntap_x - 0.6, SWITCH_Y - 0.31, pmos_x + 1.12, SWITCH_Y + 1.31)
+box("pSD", pmos_x - 0.18, SWITCH_Y - 0.30, pmos_x + 0.99, SWITCH_Y + 1.30)
+
+# drains on the sub-DAC line, sources on the top-plate line
+for x, line in ((n_drain, SUB_LINE), (p_drain, SUB_LINE), (n_source, TOP_LINE), (p_source, TOP_LINE)):
+    box("Metal1", x - 0.13, SWITCH_Y + 0.1, x + 0.13, line + 0.15)
+    square("Via1", x, line, 0.19)
+box("Metal2", sub_site[0] - 0.12, SUB_LINE - 0.12, p_drain + 0.2, SUB_LINE + 0.12)
+box("Metal2", n_source - 0.2, TOP_LINE - 0.12, top_site[0] + 0.12, TOP_LINE + 0.12)
+
+# taps and gates reach the device row on Metal3
+for x in (tap_x + 0.39, ntap_x + 0.5):
+    box("Metal1", x - 0.13, SWITCH_Y - 0.72, x + 0.13, SWITCH_Y + 0.5)
+    stack(x, SWITCH_Y - 0.52, "Metal1", "Metal3")
+
+JOG_Y = 8.9
+
+
+def descend(net, x, y, jog):
+    """Metal3 from (x, y) down into the channel, jogging on Metal2 to a free x."""
+    free = clear_x(x)
+    if abs(free - x) < 1e-6:
+        drops.append((net, x, y))
+        return
+    if abs(free - x) < 0.8:
+        free = clear_x(x + (0.8 if free > x else -0.8))
+    jog_y = JOG_Y + jog * 0.5
+    box("Metal3", x - 0.14, jog_y - 0.2, x + 0.14, y)
+    square("Via2", x, jog_y, 0.19)
+    square("Via2", free, jog_y, 0.19)
+    box("Metal2", min(x, free) - 0.2, jog_y - 0.12, max(x, free) + 0.2, jog_y + 0.12)
+    drops.append((net, free, jog_y + 0.2))
+
+
+switch_lines = [("VSS", tap_x + 0.39), ("MERGEBUF", n_gate), ("VDD", ntap_x + 0.5), ("MERGEB", p_gate)]
+for jog, (net, x) in enumerate(switch_lines):
+    descend(net, x, SWITCH_Y - 0.52, jog)
 
 # VSS up to the dummy ring's Metal5
 vss_x = clear_x(row_end + 1.0)

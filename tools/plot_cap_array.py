@@ -24,8 +24,8 @@ view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
 
-box = view.box()
+cell = view.cellview(0).layout().top_cell().dbbox()
 height = 900
-width = int(height * box.width() / box.height())
+width = int(height * cell.width() / cell.height())
 view.save_image(PNG, width, height)
 print(f"wrote {PNG}, {width} x {height}")
