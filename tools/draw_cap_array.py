@@ -7,7 +7,7 @@
 import os
 import pya
 
-OUT = globals().get("out") or os.environ.get("CAP_ARRAY_GDS", "build/gds/cap_array.gds")
+OUT = globals().get("out", "build/gds/cap_array.gds")
 
 ly = pya.Layout()
 ly.technology_name = "sg13g2"
@@ -297,7 +297,6 @@ def bank_names(weight):
 ROW_X = X0 - 2.0
 bank128 = bank_names(128)
 x = bank(ROW_X, "B128", bank128)
-merge_x1 = x
 track = dict(TRACK, **MERGE_TRACK)
 x = tap("ptap1", x, "VSS")
 x = mos("nmos", 0.3, 0.13, x, "MERGEB", "MERGE", "VSS", track)
@@ -324,7 +323,7 @@ drops = []                     # (net, x, y) of Metal3 drops from above into the
 
 
 def clear_x(x, reach=0.7):
-    """Nearest x to the given one that keeps 0.7 um from every gate jumper and drop."""
+    """Nearest x to the given one that keeps reach from every gate jumper and drop."""
     taken = [gx for _, _, gx in gates] + [dx for _, dx, _ in drops]
     for step in range(0, 30):
         for candidate in (x + step * 0.1, x - step * 0.1):
@@ -476,10 +475,10 @@ for net, (low, high) in spans.items():
     y = track_y(channel_index[net])
     box("Metal2", low - 0.2, y - 0.12, high + 0.2, y + 0.12)
 
-for name in list(bank128.values()) + list(bank64.values()) + ["MERGE", "VDD", "VSS"]:
-    if name.startswith("TR") or name in ("MERGE", "VDD", "VSS"):
-        low, high = spans[name]
-        port("Metal2", low - 0.1, track_y(channel_index[name]), name)
+trim_ports = [name for name in list(bank128.values()) + list(bank64.values()) if name.startswith("TR")]
+for name in trim_ports + ["MERGE", "VDD", "VSS"]:
+    low, high = spans[name]
+    port("Metal2", low - 0.1, track_y(channel_index[name]), name)
 
 # ============================================================================
 # Own overlap check of the drawn wiring
