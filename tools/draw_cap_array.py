@@ -75,7 +75,7 @@ def stack(x, y, lower, upper):
 
 PITCH = 4.0          # unit pitch; R24 asks for 3.64 um or more
 MIM = 2.2            # unit cap_cmim, 7.6 fF
-PLATE = 3.6          # Metal5 bottom plate, widened so nine Via4 rows fit
+PLATE = 3.4          # Metal5 bottom plate, as the PCell draws it
 STRIPE = 2.0         # TopMetal1 top-plate stripe, wide enough for TopVia2
 CORE = 16
 X0, Y0 = 0.0, 17.5   # centre of the ring's lower-left dummy
@@ -161,16 +161,20 @@ box("TopMetal1", centre(0, 6)[0] - STRIPE / 2, centre(7, 0)[1] - STRIPE / 2,
 box("TopMetal1", centre(0, 7)[0] - STRIPE / 2, centre(7, 0)[1] - STRIPE / 2,
     centre(0, 8)[0] + STRIPE / 2, centre(8, 0)[1] + STRIPE / 2)
 
-# Metal4 tracks under each row, one per bottom net present, out to the buses
-BUS_PITCH = 0.9
+# Metal4 tracks under each row, one per bottom net present, out to the buses.
+# They are spread as far apart as the plates allow, because neighbouring tracks
+# of two capacitors couple their bottom plates. The middle rows keep the lowest
+# track position free for the via sites.
+BUS_PITCH = 1.4
 bus_x = {net: X0 - 4.2 - (len(BOTTOM) - 1 - index) * BUS_PITCH for index, net in enumerate(BOTTOM)}
 for row in range(CORE):
     row_y = centre(row, 0)[1]
-    for index, net in enumerate(BOTTOM):
+    nets = [net for net in BOTTOM if any(SITE[(row, col)] == net for col in range(CORE))]
+    pitch = min(1.2, 2.4 / max(len(nets) - 1, 1))
+    shift = 0.35 if row in (7, 8) else 0.0
+    for slot, net in enumerate(nets):
         cols = [col for col in range(CORE) if SITE[(row, col)] == net]
-        if not cols:
-            continue
-        track_y = row_y - 1.64 + index * 0.41
+        track_y = row_y + shift + (slot - (len(nets) - 1) / 2) * pitch
         box("Metal4", bus_x[net] - 0.2, track_y - 0.1, centre(row, max(cols))[0] + 0.2, track_y + 0.1)
         for col in cols:
             square("Via4", centre(row, col)[0], track_y, 0.19)
@@ -378,11 +382,11 @@ TOP_LINE = SWITCH_Y + 2.3
 def site_stack(site, net_line):
     """TopMetal1 down to Metal2 at a via site, Metal4 on a free track slot."""
     x, y = site
-    slot = y - 1.64 + 0.41
+    slot = y - 1.45
     stack(x, y, "Metal5", "TopMetal1")
     box("Metal5", x - 0.31, slot - 0.31, x + 0.31, y + 0.31)
     stack(x, slot, "Metal2", "Metal5")
-    box("Metal2", x - 0.12, min(slot, net_line), x + 0.12, max(slot, net_line))
+    box("Metal2", x - 0.2, min(slot, net_line), x + 0.2, max(slot, net_line))
 
 
 site_stack(sub_site, SUB_LINE)
