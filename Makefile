@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all test signoff array layout-rules crossings venv
 
-all: cosim
+all: cosim layout
 
 venv: $(VENV)/.installed
 
@@ -19,6 +19,7 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 include mk/logic.mk
+include mk/layout.mk
 
 # ============================================================================
 # Generated netlists
@@ -44,7 +45,7 @@ test: venv cosim
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s logic
 
-signoff: venv cosim
+signoff: venv cosim layout
 	signoff run signoff/escmerge.toml
 
 # ============================================================================

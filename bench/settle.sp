@@ -8,7 +8,6 @@ escmerge DAC residue settling
 * later in a second run whose VCM is held at its source. A sag of VCM, such as the
 * leakage of the off VCM switches, is then counted in the residue.
 
-.include ../circuit/trim_bank.spice
 .include ../circuit/cap_array.spice
 .include ../circuit/plate_driver.spice
 
