@@ -4,7 +4,6 @@ escmerge fine DC steps through mid-scale
 * ----------------------------------------------------------------------------
 
 .include ../circuit/sample_switch.spice
-.include ../circuit/trim_bank.spice
 .include ../circuit/cap_array.spice
 .include ../circuit/plate_driver.spice
 .include ../circuit/preamp.spice
