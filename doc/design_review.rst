@@ -37,8 +37,9 @@ The table below holds the findings of the first review.
      - No circuit held the merged sub-DAC, so no row would notice its loss.
      - blocking
      - Sub-DAC (C2, D1, D0) with a transmission-gate merging switch per side.
-     - ``convert`` and ``dc10`` run the array with its merging switches; the
-       logic testbench checks the split and merge periods.
+     - ``convert`` and ``dc10`` run the extracted array with its merging
+       switch, which the array's LVS matches; the logic testbench checks the
+       split and merge periods.
    * - R3
      - Full scale is alpha VREF, so a 1.0 V tone clips and the gain error at
        0.6 V nears the first convert limit.
@@ -126,7 +127,9 @@ The table below holds the findings of the first review.
        invalid with DRDY high.
      - serious
      - Reset holds the switches open with the plates at VCM; DRDY only after a
-       full track; code 11 decodes to VCM.
+       full track. The unused code 11 first decoded to VCM; the plate driver
+       now gives it to VREF alone, which saves eight devices a driver and still
+       turns no two switches on together.
      - ``startup_convert`` and ``startup_drdy`` (``startup``); the Icarus reset
        test.
    * - R17
@@ -176,7 +179,9 @@ The table below holds the findings of the first review.
      - minor
      - 3-bit banks of 0.28, 0.54 and 1 Cu, code 4 nominal; TopMetal1 of at
        least 1.64 um.
-     - ``trim_bank`` as built. Open: the trim pytests and the array's DRC.
+     - ``trim_bank`` as built (smallest element 1.15 um, for MIM.f); the drawn
+       array's DRC, with 2.0 um TopMetal1 stripes at a 4.0 um pitch. Open: the
+       trim pytests.
 
 The second review worked three cases through the revised plan. All three
 held, and the table below gives their fixes.
@@ -212,3 +217,76 @@ held, and the table below gives their fixes.
      - VCM must equal VREF/2 within 0.5 mV (0.25 LSB), stated in the pin
        table and the datasheet.
      - Logic testbench case at VCM = VREF/2 +- 0.5 mV near codes 768 and 256.
+
+
+A review of the first whole converter worked DC inputs that the project had
+never used through the landed netlist, and read its testbenches, logic and
+sign-off run. The table below holds its findings with the fixes taken. R34 is
+the project's own finding on the preamplifier's load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - At reltol=1e-3 eight inputs 0.6 mV apart through mid-scale read
+       509 511 511 512 511 513 512 514 at typ, so the MSB followed the solver.
+     - blocking
+     - The converter fixture sets no reltol of its own, so every
+       whole-converter testbench runs at the sign-off setting of 1e-4. The
+       plate driver went from 23 to 15 devices to win back part of the time.
+     - ``order_mid`` (``dc_mid``, 0.6 LSB steps through mid-scale) and
+       ``order_768`` (``dc_768``, 0.7 LSB steps through codes 767/768) at every
+       corner.
+   * - R29
+     - At fast_hot each off 10/0.5 um VCM switch leaked 0.3 uA, VCM sagged
+       2.8 mV after step 2 and code 767 never occurred.
+     - serious
+     - VCM switches 0.2 um long with a width for each capacitor (8 um for C128
+       down to 0.3 um), so the leaking width of a side fell from 90 um to
+       16.7 um. The settle testbench takes its reference from a run with VCM
+       held at its source.
+     - ``vcm_deviation`` (0.5 mV at every latch edge, every corner),
+       ``order_768`` and ``settle_residue``. Open: the model's VCM-sag term.
+   * - R30
+     - The split sub-DAC changes no code, and the datasheet said that it took
+       its level from the first two decisions.
+     - serious
+     - The datasheet states that the sub-DAC takes its step 2 level from
+       decision 1, merges before comparison 3 and changes no code. A redundant
+       step that would let it stay split longer is later work. The merging
+       switch was narrowed to 0.3/0.6 um to cut the charge it injects at the
+       merge.
+     - ``merge_step`` on the extracted array in the array's own configuration.
+       The planted fault with the merging switch's gates swapped is not built;
+       the circuit fault that stands is ``preamp_load_swapped``.
+   * - R31
+     - The latch noise term divided 2kT by the DP and RP capacitance
+       together.
+     - minor
+     - 2kT over the DP capacitance alone.
+     - ``comparator_noise``.
+   * - R32
+     - The pending row of ``stress_margin`` gave its best figure at typ.
+     - minor
+     - Corrected to slow_hot.
+     - ``signoff/pending``.
+   * - R33
+     - MERGE drove the merging switch straight from the logic bridge.
+     - minor
+     - MERGE passes two inverters inside cap_array.
+     - LVS of the drawn array, and ``merge_step``.
+   * - R34
+     - The preamplifier's cross-coupled load is positive feedback, which
+       could latch or hold a previous decision.
+     - serious
+     - The cross-coupled pair is 0.76 of the diode width, so the loop gain of
+       the load stays below one.
+     - ``preamp_loop_gain`` and ``preamp_hysteresis`` with five mismatch
+       samples at every corner, and the planted fault
+       ``preamp_load_swapped``, which swaps the two pairs' widths.

@@ -395,11 +395,11 @@ site_stack(top_site, TOP_LINE)
 nmos_x = sub_site[0] + 2.2
 tap_x = nmos_x - 1.6
 pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, tap_x, SWITCH_Y)
-n_drain, n_gate, n_source = device("nmos", 0.5, 0.13, nmos_x, SWITCH_Y)
+n_drain, n_gate, n_source = device("nmos", 0.3, 0.13, nmos_x, SWITCH_Y)
 ntap_x = nmos_x + 2.6
 pcell("ntap1", {"w": "1u", "l": "1u"}, ntap_x, SWITCH_Y)
 pmos_x = ntap_x + 1.8
-p_drain, p_gate, p_source = device("pmos", 1.0, 0.13, pmos_x, SWITCH_Y)
+p_drain, p_gate, p_source = device("pmos", 0.6, 0.13, pmos_x, SWITCH_Y)
 box("NWell", ntap_x - 0.6, SWITCH_Y - 0.31, pmos_x + 1.12, SWITCH_Y + 1.31)
 box("pSD", pmos_x - 0.18, SWITCH_Y - 0.30, pmos_x + 0.99, SWITCH_Y + 1.30)
 

@@ -42,9 +42,10 @@ XMBN MERGEBUF MERGEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives one small gate
 XMBP MERGEBUF MERGEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * Merging switch
-* Small devices keep the top node's junction load low; the sub-DAC node is 30 fF.
-XMMN SUB MERGEBUF TOP VSS sg13_lv_nmos w=0.5u l=0.13u $ 2 kohm near ground, 60 ps on 30 fF
-XMMP SUB MERGEB   TOP VDD sg13_lv_pmos w=1u   l=0.13u $ passes the top plate near 1.0 V
+* Narrow devices inject the least channel charge into the top plate when the
+* sub-DAC merges after comparison 2.
+XMMN SUB MERGEBUF TOP VSS sg13_lv_nmos w=0.3u l=0.13u $ least charge that the row draws; 0.2 ns on 32 fF
+XMMP SUB MERGEB   TOP VDD sg13_lv_pmos w=0.6u l=0.13u $ passes the top plate near 1.0 V
 
 * Trim banks
 * C128 and C64 are drawn one unit short, so trim code 4 makes them whole.
