@@ -7,8 +7,12 @@
 * reltol stays at the sign-off setting of 1e-4. At 1e-3 the solver's error on a
 * 0.5 V node is a quarter LSB, and decisions near mid-scale followed the solver.
 * With the default vntol the slow_cold run stopped on a time step too small
-* during reset, so vntol is tightened.
-.options vntol=1e-7
+* during reset, so vntol is tightened. rshunt puts 1e12 ohm from every node to
+* ground, which gives the held top plates a DC path (0.5 pA at 0.5 V, under
+* 1 uV of droop on 2 pF over a conversion). dc_768 at slow_cold on the extracted
+* array stopped at a latch edge without it and ran through with it, and at typ
+* eight inputs 0.25 mV apart through 767/768 read the same codes either way.
+.options vntol=1e-7 rshunt=1e12
 * ngspice cuts the truncation-error tolerance trtol from 7 to 1 whenever a
 * deck holds XSPICE devices, as the logic and its bridges are here. The
 * sign-off configuration sets xtrtol=7 in ngspice's start-up file for every run,
