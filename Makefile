@@ -55,10 +55,10 @@ signoff: venv cosim layout
 # Each block's shortest testbench at the corners that the locked limits leave
 # out. The log is kept beside the run folder, which signoff empties first.
 CROSSING_CORNERS ?= ff_hot_low,ff_cold_high,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
-CROSSING_BENCHES ?= hold noise offset settle startup convert
-CROSSING_JOBS    ?= 3
+CROSSING_BENCHES ?= hold noise offset settle startup convert sfdr
+CROSSING_JOBS    ?= 4
 
-crossings: venv cosim
+crossings: venv cosim layout
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  -j $(CROSSING_JOBS) --out build/crossings > build/crossings.log 2>&1; \
 	  status=$$?; cat build/crossings.log; exit $$status

@@ -49,11 +49,18 @@ XDD0  lo dn bd0  vref vcm vdd 0 plate_driver wcm=0.3u
 * Comparator input, estimated
 XL    top 0 cparasitic c=10f
 
+* Held top plate
+* The switch is open at the operating point, so the top plate floats on leakage
+* alone. At ff, 1.32 V and -40 C no operating point was found without this
+* initial condition. The track period at 1 us sets the plate again.
+.ic v(top)={vin}
+
 .save v(top) v(in)
 
 .control
 let lsb = 2*1.0/1024
-let droops = vector(3)
+* A case that fails leaves its slot at -1, and the figure is then withheld.
+let droops = -1*unitvec(3)
 
 * ----------------------------------------------------------------------------
 * Cases: low end, high end, mid-scale after step 2
@@ -88,7 +95,11 @@ let droop_mid_lsb = abs(end_mid - ref_mid)/lsb
 let droops[2] = droop_mid_lsb
 echo "droop_mid_lsb = $&droop_mid_lsb"
 
-let droop_lsb = vecmax(droops)
-echo "droop_lsb = $&droop_lsb"
+if vecmin(droops) < 0
+  echo "hold: a case gave no droop"
+else
+  let droop_lsb = vecmax(droops)
+  echo "droop_lsb = $&droop_lsb"
+end
 .endc
 .end
