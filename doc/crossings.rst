@@ -65,64 +65,66 @@ HBT is listed for completeness, since escmerge holds no HBT.
 The corners are defined in ``bench/crossings.toml``, a configuration that
 includes the sign-off configuration and adds the five corners. Every row
 therefore keeps its locked limit. The file lies outside ``signoff/``, because
-CI runs every configuration there. ``signoff validate`` accepts it and
-``signoff lock`` still passes. The whole set is run by one command, which
-leaves its log in ``build/crossings.log`` and its run folders in
-``build/crossings/spec``::
+CI runs every configuration there. ``signoff validate`` accepts it. The whole
+set is run by one command, which draws the array first and leaves its log in
+``build/crossings.log`` and its run folders in ``build/crossings/spec``::
 
     make crossings
 
 It calls ``signoff sim bench/crossings.toml hold noise offset settle startup
-convert --corner ff_hot_low,ff_cold_high,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs -j 3
---out build/crossings``. The corners and testbenches can be narrowed through
-``CROSSING_CORNERS`` and ``CROSSING_BENCHES``. signoff exits non-zero when a
-run gives no value, and the target then fails.
+convert sfdr --corner ff_hot_low,ff_cold_high,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
+-j 4 --out build/crossings``. The corners and testbenches can be narrowed
+through ``CROSSING_CORNERS`` and ``CROSSING_BENCHES``. signoff exits non-zero
+when a run gives no value or a row is missed, and the target then fails. Note
+that stress_margin is missed at every corner, locked or crossed, so the target
+fails today even when every run completes.
 
-Supply and temperature alone can also be moved with ``--at`` on a locked
-corner. ``signoff sim signoff/escmerge.toml noise hold --corner fast_hot --at
-vdd=1.08`` gave the same figures as ff_hot_low (302.07 uV rms and 0.196 LSB).
-The passive corners cannot be set that way, so the configuration carries all
-five.
+Supply and temperature alone can also be moved with ``at`` on a locked
+corner. ff_cold_high is fast_hot at -40 C, and the project rows that run hold
+and convert there (section 4) give the same figures as the crossing to the
+last printed digit. The passive corners cannot be set that way, so the
+configuration carries all five.
 
 The testbenches of each block are listed below. The offset testbench runs the
-five mismatch samples of its row at every crossing.
+five mismatch samples of its rows at every crossing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 40
+   :widths: 26 22 52
 
    * - Block
      - Testbench
      - Rows
    * - sample_switch
-     - hold
-     - hold_droop
+     - hold, sfdr
+     - hold_droop, switch_sfdr, stress_margin
    * - preamp, latch
      - noise, offset
-     - comparator_noise, offset_cm_shift
+     - comparator_noise, offset_cm_shift, preamp_loop_gain,
+       preamp_hysteresis
    * - plate_driver, cap_array
      - settle
      - settle_residue
    * - whole converter
      - startup, convert
-     - startup_convert, startup_drdy, convert, convert_cm
+     - startup_convert, startup_drdy, convert, convert_cm, vcm_deviation
 
-The sfdr testbench (the switch's SFDR and stress margin) takes about 3 min a
-corner, so it is left out of the default set. It was run at the two ff
-crossings of highest and lowest supply (section 3.2). The DC-input sets and
-power were not run at the crossings.
+The DC-input sets, the fine DC sequences and power were not run at the
+crossings.
 
 3. Results
 ==========
 
-Every figure below comes from the schematic with estimated junction and wire
-loads, from ``make crossings`` on the circuits of commit 460b1d9. The
-testbench runs took 754 s in all, measured from the run folders, with two
-convert runs stopped early.
+Every figure below comes from one run of ``make crossings`` on commit
+b1f7cf4. The preamp, latch, switch and plate drivers are simulated from their
+schematics with estimated junction and wire loads. The array is simulated from
+its extracted netlist (capacitance only) in hold, settle, sfdr, startup and
+convert. noise and offset hold no array. Every run completed, and the results
+are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 11 10 10 10 10 10 23
+   :widths: 22 11 10 10 10 10 10 17
 
    * - Row
      - Limit
@@ -134,20 +136,35 @@ convert runs stopped early.
      - Status
    * - hold_droop
      - 0.25 LSB
-     - 0.196
-     - no result
-     - 0.043
-     - 0.013
-     - 0.179
-     - No result at ff_cold_high, where the testbench finds no operating
-       point (section 4). Met at the others.
+     - 0.167
+     - 0.009
+     - 0.003
+     - 0.012
+     - 0.161
+     - met
+   * - switch_sfdr
+     - 70 dB
+     - 87.82
+     - 88.29
+     - 86.87
+     - 91.77
+     - 86.96
+     - met
+   * - stress_margin
+     - 0 V
+     - -0.636
+     - -0.826
+     - -0.728
+     - -0.679
+     - -0.769
+     - not met, as at every locked corner
    * - comparator_noise
      - 400 uV rms
-     - 302.1
-     - 245.6
-     - 257.7
-     - 309.7
-     - 302.2
+     - 315.7
+     - 257.6
+     - 269.5
+     - 322.9
+     - 313.5
      - met
    * - offset_cm_shift, worst of 5 samples
      - 0.5 mV
@@ -157,19 +174,35 @@ convert runs stopped early.
      - 0.103
      - 0.107
      - met
+   * - preamp_loop_gain, worst of 5 samples
+     - 1
+     - 0.455
+     - 0.481
+     - 0.475
+     - 0.451
+     - 0.457
+     - met
+   * - preamp_hysteresis, worst of 5 samples
+     - 0.01 mV
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
    * - settle_residue
      - 0.25 LSB
-     - 0.011
+     - 0.103
+     - 0.004
+     - 0.023
      - 0.008
-     - 0.010
-     - 0.012
-     - 0.026
+     - 0.109
      - met
    * - startup_convert
      - 16 LSB
-     - 4.9
-     - 4.9
-     - 3.9
+     - 5.9
+     - 5.9
+     - 5.9
      - 5.9
      - 4.9
      - met
@@ -183,177 +216,139 @@ convert runs stopped early.
      - met
    * - convert
      - 16 LSB
-     - 3.5
-     - no result
-     - 3.5
-     - 3.5
-     - no result
-     - Not met at ff_cold_high (no operating point) and ff_hot_wcs (time
-       step too small), section 4.
+     - 5.5
+     - 5.5
+     - 5.5
+     - 5.5
+     - 4.5
+     - met
    * - convert_cm
      - 16 LSB
-     - 3.5
-     - no result
+     - 5.5
+     - 5.5
+     - 5.5
+     - 5.5
      - 4.5
-     - 3.5
-     - no result
-     - as convert
+     - met
+   * - vcm_deviation
+     - 0.5 mV
+     - 0.230
+     - 0.023
+     - 0.081
+     - 0.038
+     - 0.249
+     - met
 
-The testbenches also print figures that no row holds yet. They are given
-below with the design target of finding R29 in the design review, a VCM
-deviation of at most 0.5 mV at every latch edge.
+Apart from stress_margin, no row is missed at a crossing. The stress margin
+is worst at ff_cold_high, 0.07 V below fast_hot (-0.757 V), the worst locked
+corner. The settle residue at the two hot ff crossings matches fast_hot on
+the same tree (0.107 LSB, ``signoff sim signoff/escmerge.toml settle --corner
+fast_hot``), so neither the lower supply nor the opposite passive corner adds
+to it.
+
+The 55 runs took 1737 s in all, about 29 CPU-minutes, measured from the run
+folders. The sfdr and convert runs took about 130 s each, startup about 45 s
+and each of the others under 30 s.
+
+3.1 VCM deviation at the hot ff crossings
+-----------------------------------------
+
+Leakage of the off VCM switches sags VCM most where the devices are fast and
+hot. The row vcm_deviation holds convert's deviation at every latch edge at
+0.5 mV (0.25 LSB), and the settle testbench prints VCM against its source at
+the latch edges after the C128 and C64 moves. The figures at the two hot ff
+crossings and at fast_hot are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 10 10 10 10 20
+   :widths: 34 16 16 16 18
 
    * - Figure
      - ff_hot_low
-     - ff_cold_high
-     - ss_cold_bcs
-     - ss_hot_bcs
      - ff_hot_wcs
+     - fast_hot
      - Against 0.5 mV
    * - convert.vcm_deviation_mv
-     - 2.78
-     - no result
-     - 0.048
-     - 0.27
-     - no result
-     - over at ff_hot_low
+     - 0.230
+     - 0.249
+     - 0.247
+     - met
    * - settle.vcm_dev_c128_mv
-     - -2.51
-     - -0.030
-     - -0.044
-     - -0.27
-     - -2.58
-     - over at ff_hot_low and ff_hot_wcs
+     - -0.167
+     - -0.235
+     - -0.181
+     - met
+   * - settle.vcm_dev_c64_mv
+     - -0.096
+     - -0.053
+     - -0.115
+     - met
    * - convert.c128_settle_mv
-     - 1.81
-     - no result
-     - 0.052
-     - 0.18
-     - no result
+     - 0.061
+     - 0.100
+     - 0.051
      - (C128's settled error)
 
-The VCM sag at the two hot ff crossings is the leakage of the off VCM switches
-that finding R29 describes at fast_hot. Neither the lower supply nor the
-opposite passive corner changes it by more than 0.1 mV.
-
-3.1 Whole converter at reltol=1e-4
-----------------------------------
-
-The converter fixture of commit 460b1d9 sets ``reltol=1e-3``, which finding
-R28 of the design review rules out wherever the comparator decides. The
-startup and convert runs were therefore repeated on scratch copies of the
-decks that ``make crossings`` wrote, with only that option changed to
-``reltol=1e-4`` and run by ngspice directly. Those figures are given below.
-The ff_cold_high convert run also needed ``uic`` on its transient (section
-4).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
-
-   * - Figure
-     - ff_hot_low
-     - ff_cold_high
-     - ss_cold_bcs
-     - ss_hot_bcs
-     - ff_hot_wcs
-     - Limit
-   * - startup.error_lsb
-     - 4.9
-     - 4.9
-     - 4.9
-     - 4.9
-     - 4.9
-     - 16 LSB
-   * - startup.early_drdy
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - convert.error_lsb
-     - 4.5
-     - 4.5 (uic)
-     - 4.5
-     - 4.5
-     - 3.5
-     - 16 LSB
-   * - convert.cm_error_lsb
-     - 4.5
-     - 4.5 (uic)
-     - 4.5
-     - 4.5
-     - 3.5
-     - 16 LSB
-   * - convert.vcm_deviation_mv
-     - 2.77
-     - 0.035 (uic)
-     - 0.045
-     - 0.27
-     - 2.82
-     - 0.5 mV (R29)
-   * - convert.c128_settle_mv
-     - 1.81
-     - 0.049 (uic)
-     - 0.053
-     - 0.21
-     - 1.88
-     -
-
-A convert run at reltol=1e-4 took 150 to 177 s of CPU and a startup run 49 to
-63 s. The whole crossing set is therefore near 25 CPU-minutes once the fixture
-runs at reltol=1e-4.
-
-3.2 Sampling switch at two crossings
-------------------------------------
-
-The sfdr testbench was run on its own with ``signoff sim bench/crossings.toml
-sfdr --corner ff_cold_high,ff_hot_low -j 2 --out build/crossings_sfdr``, on
-the same circuits. ``make crossings CROSSING_BENCHES=sfdr
-CROSSING_CORNERS=ff_cold_high,ff_hot_low`` repeats it. The runs took 181 and
-165 s, and their results are given below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 20 20 30
-
-   * - Row
-     - ff_cold_high
-     - ff_hot_low
-     - Status
-   * - switch_sfdr, at least 70 dB
-     - 87.69 dB
-     - 87.61 dB
-     - met
-   * - stress_margin, at least 0 V
-     - -0.826 V
-     - -0.636 V
-     - not met, as at every locked corner
-
-At ff_cold_high the stress margin is 0.07 V worse than at fast_hot
-(-0.757 V), the worst locked corner.
+The fast_hot figures come from ``signoff sim signoff/escmerge.toml convert
+--corner fast_hot`` and ``signoff sim signoff/escmerge.toml settle --corner
+fast_hot`` on the same tree. With the VCM switches sized per capacitor the
+sag at the hot ff crossings is near half the limit, and neither the lower
+supply nor the opposite passive corner moves it by more than 0.07 mV from
+fast_hot.
 
 4. Failures
 ===========
 
-Two kinds of failure stopped runs at the crossings. Both are failures of the
-testbenches' solution. Apart from stress_margin, which is missed at every
-corner, no run that completed missed a row.
+The first crossing run, on commit 460b1d9 with the whole-converter fixture at
+reltol=1e-3, had three runs that gave no value. Each was a failure of a
+testbench's solution, and each is mended. The design failure notes on the
+cold operating point and on the time-step stop at ff_hot_wcs give the runs.
 
-At ff_cold_high the hold testbench found no operating point for its 0.95 V
-case and the convert testbench none at all. Both start with the sampling
-switches open, so each top plate is held at DC only by the leakage of its off
-switch, which is smallest at -40 C. On scratch copies an initial condition on
-the held top plate let hold run (0.010 LSB), and ``uic`` let convert run
-(section 3.1). The design failure note on the cold operating point gives the
-runs. The testbenches in the project are unchanged, so ``make crossings``
-still fails at this corner.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 34 34
 
-At ff_hot_wcs the convert run stopped on a time step too small at 418 ns with
-the fixture's reltol=1e-3, and ran through at reltol=1e-4. The design failure
-note on the time-step stop at ff_hot_wcs gives the details.
+   * - Testbench
+     - Crossing
+     - Seen
+     - Mended by
+   * - hold
+     - ff_cold_high
+     - No operating point for the cases with the switch open.
+     - An initial condition on the held top plate.
+   * - convert
+     - ff_cold_high
+     - No operating point, at reltol=1e-3 and at 1e-4.
+     - An initial condition on the two sub-DAC nodes, which float until
+       the logic's first clock.
+   * - convert
+     - ff_hot_wcs
+     - ``Timestep too small`` at 418 ns at reltol=1e-3.
+     - reltol=1e-4 in the fixture. The run now completes.
+
+Neither initial condition changes a code at the locked corners. The two mended
+cases are kept as project rows on fast_hot with ``at = {temp = -40}``, which
+is exactly ff_cold_high. They are listed below with the CPU time they add to
+sign-off, measured from the run folders of ``signoff sim signoff/escmerge.toml
+hold --corner fast_hot`` and ``signoff sim signoff/escmerge.toml convert
+--corner fast_hot``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 14 14 28
+
+   * - Row
+     - Figure
+     - Limit
+     - Value
+     - Added CPU time
+   * - hold_droop_cold
+     - hold.droop_lsb
+     - 0.25 LSB
+     - 0.009
+     - 4 s
+   * - convert_cold
+     - convert.error_lsb
+     - 16 LSB
+     - 5.5
+     - 110 s
