@@ -141,8 +141,13 @@ The table below holds the findings of the first review.
    * - R18
      - The corner crossings were not planned.
      - serious
-     - Crossings run outside CI as a make target, results recorded.
-     - Open: the crossing runs.
+     - Crossings run outside CI by ``make crossings``, results recorded. Two
+       testbenches found no operating point at ff, 1.32 V, -40 C and were
+       mended with initial conditions on the held top plate and on the
+       sub-DAC nodes; the case is kept as rows at fast_hot at -40 C.
+     - The corner crossings document (``make crossings``, extracted array);
+       ``hold_droop_cold`` and ``convert_cold``. Open: ``stress_margin``,
+       missed at every crossing as at every locked corner.
    * - R19
      - A trim word or RES8 changing mid-conversion corrupts it.
      - minor
