@@ -31,12 +31,6 @@ VINN inns 0 pwl(0 {vcm-vd1/2} {tc2} {vcm-vd1/2} {tc2+5n} {vcm-vd2/2} {tc3} {vcm-
 .include $ROOT/bench/fixture.inc
 .save v(vcm) v(xadc.bp128) v(xadc.bn128)
 
-* Sub-DAC start
-* MERGE is low until the logic's first clock, so each sub-DAC node floats at the
-* operating point. At ff, 1.32 V and -40 C none was found without this initial
-* condition. Reset merges the sub-DAC and the first track sets it again.
-.ic v(xadc.xarp.sub)={vcm} v(xadc.xarn.sub)={vcm}
-
 .control
 tran 1n 4.15u
 

@@ -46,4 +46,12 @@ VT2   t2    0 {vdd}
 XADC vdd 0 vref vcm inp inn clk rst_n res8 t0 t1 t2 t0 t1 t2
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 drdy escmerge
 
+* Sub-DAC start
+* MERGE is low until the logic's first clock, so each sub-DAC node floats at the
+* operating point. Without this initial condition none was found for convert at
+* ff, 1.32 V and -40 C, nor for dc8, dc10 and dc10_2msps at slow_hot. Reset
+* merges the sub-DAC, and the first track sets it again. Under uic (startup)
+* it only starts the two 32 fF nodes at VCM.
+.ic v(xadc.xarp.sub)={vcm} v(xadc.xarn.sub)={vcm}
+
 .save v(drdy) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)

@@ -2,7 +2,8 @@ escmerge first conversion from zero boost charge
 * ----------------------------------------------------------------------------
 * startup.sp  first conversion after reset, from an uncharged start
 * ----------------------------------------------------------------------------
-* Every capacitor starts empty (uic). Reset is held for two clock periods and
+* Every capacitor starts empty (uic), except the two sub-DAC nodes, which the
+* converter fixture starts at VCM. Reset is held for two clock periods and
 * the first conversion must follow a full track. The earliest such result is
 * registered on F15, 14.5 periods after a track that starts at or after the
 * reset release, so an earlier DRDY counts as early.
