@@ -71,8 +71,9 @@ The table below holds the findings of the first review.
      - Repeating the long runs per trim sample breaks the CI time budget.
      - serious
      - Short block runs per trim sample; faults on short benches.
-     - CI logs the CPU time of each bench. Open: convert, dc10 and
-       dc10_2msps run over their budgets; trim samples.
+     - CI logs the elapsed and CPU time of each testbench run. Open: at
+       reltol 1e-4 convert, dc10_2msps and power run over their budgets,
+       though the whole CI stays within 30 minutes on 8 cores; trim samples.
    * - R8
      - A PMOS pair with a saturated tail does not fit under 1.08 V at 0.5 V
        common mode at slow_cold.
