@@ -26,6 +26,7 @@ def write_deck(folder, header, netlist):
         f".include {folder / 'escmerge.spice'}\n"
         ".param tclk=62.5n res8=0\n"
         f".include {ROOT / 'bench/dcinputs.inc'}\n"
+        f".include {ROOT / 'bench/dcsteps.inc'}\n"
         f".include {ROOT / 'bench/dcread.inc'}\n"
         f".include {ROOT / 'bench/fixture.inc'}\n"
         ".end\n"

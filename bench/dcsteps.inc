@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* dcsteps.inc  eight DC inputs in fine steps
+* dcsteps.inc  eight DC inputs in equal steps
 * ----------------------------------------------------------------------------
 * The including deck sets tclk, vfirst and vstep. Each input changes a quarter
 * conversion before the next track, while the previous conversion holds.

@@ -16,6 +16,7 @@ escmerge analog power at 1 MS/s
 .csparam vdd_c={vdd} vref_c={vref} vcm_c={vcm}
 
 .include $ROOT/bench/dcinputs.inc
+.include $ROOT/bench/dcsteps.inc
 .include $ROOT/bench/fixture.inc
 .csparam tfrom_c={tstart} tto_c={tstart+8*tconv}
 
