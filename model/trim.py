@@ -25,7 +25,6 @@ from dataclasses import dataclass
 import numpy as np
 
 CODES = 1024
-BITS = 10
 INNER = slice(1, CODES - 1)
 NOMINAL_WORD = 4
 WORDS = tuple(range(8))
@@ -148,7 +147,8 @@ class Linearity:
     """Code-density figures of one ramp histogram.
 
     transitions[k] is the level from code k to k+1 (k = 0 to 1022), in LSB
-    from the first one. dnl and inl are nan at the end codes.
+    from the first one. inl is taken at the code centres against the line
+    through the end transitions. dnl and inl are nan at the end codes.
     """
 
     counts: np.ndarray
@@ -226,7 +226,8 @@ def end_transitions(counts, start, step):
     """Levels (V) of the transitions 0 to 1 and 1022 to 1023 on a rising ramp."""
     counts = check_histogram(counts)
     below = np.cumsum(counts)
-    return start + step * (below[0] - 0.5), start + step * (below[CODES - 2] - 0.5)
+    return (float(start + step * (below[0] - 0.5)),
+            float(start + step * (below[CODES - 2] - 0.5)))
 
 
 # ============================================================================
@@ -311,10 +312,9 @@ def solve(counts, measured_words, banks):
     least squares with the merged switching sequence (level_matrix), and the
     banks' elements are converted to LSB with the fitted moving capacitance of
     both sides, u_8 - v_8, against banks.moving at the measured words, which
-    holds for any unit and any top-node load. For
-    every pair of words the fitted parameters are shifted by the change of the
-    enabled elements and the DNL is predicted with the LSB held at its measured
-    size. Predicted maxima within TIE_LSB are equal. Among equal pairs the one
+    holds for any unit and any top-node load. For every pair of words the
+    fitted parameters are shifted by the change of the enabled elements and
+    the DNL is predicted with the LSB held at its measured size. Predicted maxima within TIE_LSB are equal. Among equal pairs the one
     with the smaller largest |DNL| on the codes that the words move wins, then
     the smaller |TRIM128 - 4| + |TRIM64 - 4|, then the lower TRIM128, then the
     lower TRIM64.
@@ -425,6 +425,8 @@ def sndr(codes, cycles):
 
 @dataclass
 class TrimResult:
+    """Figures measured after the write, with the solver's own."""
+
     words: tuple                # (TRIM128, TRIM64) written
     dnl_lsb: float              # largest |DNL| after trim
     inl_lsb: float              # largest |INL| after trim, endpoint
