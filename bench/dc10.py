@@ -2,15 +2,23 @@
 # ----------------------------------------------------------------------------
 # dc10.py  DC-input set, 10-bit, on the transistors
 # ----------------------------------------------------------------------------
-"""Run the whole converter on the DC-input set at the corner signoff gives and print its linearity."""
+"""Run the whole converter and the model on the DC-input set at the corner signoff gives."""
 
 import os
 import subprocess
 import sys
 from pathlib import Path
 
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import dc_post  # noqa: E402
+from model import blocks  # noqa: E402
+from model.converter import Converter  # noqa: E402
 
 ROOT = Path.cwd()
 
@@ -53,11 +61,28 @@ def main():
 
     try:
         inputs, values = dc_post.read_codes(codes)
+        print("# transistors, extracted array")
         for vin, code in zip(inputs, values):
             print(f"input {vin:+.4f} V reads {code}")
         dc_post.report(inputs, values, 10, vref)
     except (OSError, ValueError) as error:
         sys.exit(f"dc10: {error}")
+
+    # ========================================================================
+    # Model on the same inputs
+    # ========================================================================
+
+    try:
+        parameters = blocks.extract(folder / "blocks", header, netlist, os.environ)
+        vdiff = np.array(inputs)
+        model = Converter(parameters).convert(parameters.vcm + vdiff / 2, parameters.vcm - vdiff / 2)
+    except (OSError, RuntimeError, ValueError) as error:
+        sys.exit(f"dc10: model: {error}")
+
+    print("# model, noiseless, block parameters from the simulations above")
+    for vin, code, transistors in zip(inputs, model, values):
+        print(f"input {vin:+.4f} V reads {code} on the model ({int(code) - transistors:+d})")
+    print(f"agree_lsb = {int(np.max(np.abs(model - np.array(values))))}")
 
 
 if __name__ == "__main__":

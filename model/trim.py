@@ -439,6 +439,9 @@ class TrimResult:
     dnl_before_lsb: float
     predicted_dnl_lsb: float
     solution: Solution
+    before: "Linearity"         # records kept for the datasheet's curves
+    after: "Linearity"
+    sine_codes: np.ndarray
 
 
 def measure(converter, t128, t64, rng, vref=1.0, vcm=0.5, hits=256):
@@ -458,7 +461,7 @@ def verify(converter, words, rng, vref=1.0, vcm=0.5, hits=256):
     codes = convert_record(converter, vdiff, *words, rng, vcm, slope=slope, discard=False)
     sndr_db, tone_dbfs = sndr(codes, SINE_CYCLES)
     end_codes = int(np.count_nonzero((codes == 0) | (codes == CODES - 1)))
-    return measured, full_scale, (sndr_db, tone_dbfs, end_codes, amplitude)
+    return measured, full_scale, (sndr_db, tone_dbfs, end_codes, amplitude), codes
 
 
 def run_trim(converter, rng, banks=None, words=(NOMINAL_WORD, NOMINAL_WORD),
@@ -473,8 +476,9 @@ def run_trim(converter, rng, banks=None, words=(NOMINAL_WORD, NOMINAL_WORD),
     before, _ = measure(converter, *words, rng, vref, vcm, hits)
     solution = solve(before.counts, words, banks)
 
-    after, full_scale, (sndr_db, tone_dbfs, end_codes, amplitude) = verify(
+    after, full_scale, (sndr_db, tone_dbfs, end_codes, amplitude), codes = verify(
         converter, solution.words, rng, vref, vcm, hits)
     return TrimResult(solution.words, after.dnl_lsb, after.inl_lsb, sndr_db, tone_dbfs,
                       end_codes, full_scale, amplitude, after.hits_per_code,
-                      before.dnl_lsb, solution.predicted_dnl_lsb, solution)
+                      before.dnl_lsb, solution.predicted_dnl_lsb, solution,
+                      before, after, codes)
