@@ -46,7 +46,7 @@ LEAK_TOPS      = np.round(np.arange(-0.1, 1.101, 0.1), 3)
 OFFSET_LEVELS  = (0.25, 0.55)
 OFFSET_SPAN    = 0.02         # search window, plus and minus
 OFFSET_HALVING = 11           # 40 mV / 2^11 = 20 uV
-SETTLE_SPACING = 100e-9       # one move per spacing, settled by its end
+SETTLE_SPACING = 70e-9        # one move per spacing, settled by its end
 LATCH_DELAY    = 31.25e-9     # move to the next latch edge
 SAMPLED_INPUT  = 0.13         # each top plate off VCM, +0.26 V differential
 NGSPICE_LIMIT  = 300          # seconds of wall time for one deck
@@ -255,14 +255,14 @@ def weights_figures(records):
 # ============================================================================
 # Both open switches, the preamp with the latch in reset as its load, and the
 # wire loads, with each top node forced by a source that walks the whole grid
-# in one transient, one grid step at a time (0.5 ns ramp, 4.5 ns hold). The
+# in one transient, one grid step at a time (0.5 ns ramp, 3 ns hold). The
 # charge is the integral of each source's current less the DC current that
 # flows at the same voltages, which a DC sweep of the same deck gives first,
 # so the result is the charge stored on the node. An AC capacitance grid was
 # tried first and took 48 s of CPU at typ, one operating point per point.
 
 CHARGE_RAMP = 0.5e-9
-CHARGE_HOLD = 4.5e-9
+CHARGE_HOLD = 3e-9
 
 
 def charge_grid(corner):
@@ -325,7 +325,7 @@ def charge_deck(header, netlist, corner):
     steps = ["set wr_singlescale", "option numdgt=12",
              f"dc vtopp {low:g} {high + 1e-6:g} {CHARGE_STEP:g} vtopn {low:g} {high + 1e-6:g} {CHARGE_STEP:g}",
              "wrdata leak.txt v(topp) v(topn) vtopp#branch vtopn#branch",
-             f"tran 0.1n {stop:.6g}",
+             f"tran 1n {stop:.6g}",
              "wrdata walk.txt v(topp) v(topn) vtopp#branch vtopn#branch"]
     return "\n".join(lines) + "\n" + control(steps)
 
@@ -400,3 +400,460 @@ def charge_figures(folder, corner):
     # the N table is indexed (this side, other side)
     qn = (charges["n"] - charges["n"][centre, centre]).T
     return dict(grid=grid, p=qp, n=qn, leak_p=leaks[0], leak_n=leaks[1])
+
+
+# ============================================================================
+# Deck 3: sampling switch
+# ============================================================================
+# One pair (XRP, XRN) gives the hold leakage from a DC sweep with SAMPLE low,
+# then the on-resistance in a transient: SAMPLE rises at 20 ns, the input pin
+# steps through the grid every 20 ns, and the top pin is forced 10 mV above it.
+# A second pair (XOP, XON) tracks each input through 1 kohm onto the array's
+# load for 60 ns and opens; the held voltage 20 ns later gives the charge left
+# on the load. The two pairs draw their own mismatch.
+
+RON_START  = 20e-9
+RON_STEP   = 20e-9
+OPEN_CYCLE = 90e-9
+OPEN_RISE  = 5e-9
+OPEN_FALL  = 65e-9
+OPEN_READ  = 85e-9
+
+
+def switch_deck(header, netlist, corner):
+    ron_times, ron_levels = [], []
+    for k, level in enumerate(RON_INPUTS):
+        begin = 0.0 if k == 0 else RON_START + k * RON_STEP
+        ron_times += [begin, RON_START + (k + 1) * RON_STEP - 0.2e-9]
+        ron_levels += [level, level]
+    ron_times[1::2] = [max(t, b + 1e-12) for t, b in zip(ron_times[1::2], ron_times[0::2])]
+    open_times, open_levels, sample_times, sample_levels = [], [], [0.0], [0.0]
+    for k, level in enumerate(OPEN_INPUTS):
+        begin = k * OPEN_CYCLE
+        open_times += [begin + (0.2e-9 if k else 0.0), begin + OPEN_CYCLE]
+        open_levels += [level, level]
+        sample_times += [begin + OPEN_RISE, begin + OPEN_RISE + 0.2e-9,
+                         begin + OPEN_FALL, begin + OPEN_FALL + 0.2e-9]
+        sample_levels += [0.0, corner.vdd, corner.vdd, 0.0]
+    stop = len(OPEN_INPUTS) * OPEN_CYCLE
+    topr_levels = [v + RON_DELTA for v in ron_levels]
+
+    lines = [deck_head("sampling switch on-resistance, hold leakage and opening charge",
+                       header, netlist),
+             "VDD   vdd   0 {vdd}",
+             "* On-resistance and leakage pair, pins forced",
+             f"VINR  inr   0 dc 0.5 {pwl(ron_times, ron_levels)}",
+             f"VTOPR topr  0 dc 0.5 {pwl(ron_times, topr_levels)}",
+             "VAMPP topr  toprp 0",
+             "VAMPN topr  toprn 0",
+             f"VSMR  smrs  0 dc 0 pulse(0 {{vdd}} {RON_START:g} 200p 200p 1 2)",
+             "RSMR  smrs  smr 50",
+             "XRP   inr toprp smr vdd 0 sample_switch",
+             "XRN   inr toprn smr vdd 0 sample_switch",
+             "* Opening pair on the array's load",
+             f"VINO  ino   0 {pwl(open_times, open_levels)}",
+             "RINOP ino   inop 1k",
+             "RINON ino   inon 1k",
+             f"VSMO  smos  0 {pwl(sample_times, sample_levels)}",
+             "RSMO  smos  smo 50",
+             "XOP   inop topop smo vdd 0 sample_switch",
+             "XON   inon topon smo vdd 0 sample_switch",
+             f"XLOP  topop 0 cparasitic c={ARRAY_LOAD + WIRE_LOAD:g}",
+             f"XLON  topon 0 cparasitic c={ARRAY_LOAD + WIRE_LOAD:g}",
+             ".save v(topr) v(inr) v(topop) v(topon) vampp#branch vampn#branch"]
+
+    low, high = LEAK_TOPS[0], LEAK_TOPS[-1]
+    step = LEAK_TOPS[1] - LEAK_TOPS[0]
+    istep = LEAK_INPUTS[1] - LEAK_INPUTS[0]
+    steps = ["set wr_singlescale", "option numdgt=12",
+             f"dc vtopr {low:g} {high + 1e-6:g} {step:g} vinr {LEAK_INPUTS[0]:g} "
+             f"{LEAK_INPUTS[-1] + 1e-6:g} {istep:g}",
+             "wrdata leak.txt v(topr) v(inr) vampp#branch vampn#branch",
+             f"tran 1n {stop:.6g}"]
+    for k in range(len(RON_INPUTS)):
+        at = RON_START + (k + 1) * RON_STEP - 1e-9
+        for side in "pn":
+            steps += measure("tran", f"ir{side}", f"find vamp{side}#branch at={at:.6g}")
+            steps += emit(f"ron_{side}_{k}", f"{RON_DELTA:g}/ir{side}")
+    for k in range(len(OPEN_INPUTS)):
+        at = k * OPEN_CYCLE + OPEN_READ
+        for side in "pn":
+            steps += measure("tran", f"held{side}", f"find v(topo{side}) at={at:.6g}")
+            steps += emit(f"held_{side}_{k}", f"held{side}")
+    return "\n".join(lines) + "\n" + control(steps)
+
+
+def switch_figures(records, folder):
+    result = {}
+    data = read_columns(Path(folder) / "switch" / "leak.txt", 5)
+    if data.shape[0] != len(LEAK_TOPS) * len(LEAK_INPUTS):
+        raise BlockError(f"switch: leakage sweep has {data.shape[0]} points")
+    index_top = np.rint((data[:, 1] - LEAK_TOPS[0]) / (LEAK_TOPS[1] - LEAK_TOPS[0])).astype(int)
+    index_in = np.rint((data[:, 2] - LEAK_INPUTS[0]) / (LEAK_INPUTS[1] - LEAK_INPUTS[0])).astype(int)
+    load = ARRAY_LOAD + WIRE_LOAD
+    for column, side in ((3, "p"), (4, "n")):
+        leak = np.full((len(LEAK_INPUTS), len(LEAK_TOPS)), np.nan)
+        # the forcing source takes what the switch puts into the node
+        leak[index_in, index_top] = -data[:, column]
+        if not np.all(np.isfinite(leak)):
+            raise BlockError("switch: leakage sweep does not cover the grid")
+        ron = values(records, [f"ron_{side}_{k}" for k in range(len(RON_INPUTS))])
+        if np.any(ron <= 0):
+            raise BlockError(f"switch {side}: on-resistance not positive")
+        held = values(records, [f"held_{side}_{k}" for k in range(len(OPEN_INPUTS))])
+        result[side] = dict(ron=ron, open_charge=(held - OPEN_INPUTS) * load, leak=leak)
+    return result
+
+
+# ============================================================================
+# Deck 4: comparator offset and noise
+# ============================================================================
+# The offset is found by a binary search of one clock period each, preamp and
+# latch together, with the inputs on the array's load behind 1 kohm. Sources
+# are altered between runs, never re-parsed, because a re-parse draws new
+# mismatch. The noise deck is the noise testbench itself with the cells of this
+# run in place of its includes.
+
+def offset_deck(header, netlist, corner):
+    load = ARRAY_LOAD + WIRE_LOAD
+    lines = [deck_head("comparator offset at two common modes", header, netlist),
+             "VDD   vdd   0 {vdd}",
+             "VINP  inp0  0 {vcm}",
+             "VINN  inn0  0 {vcm}",
+             "RINP  inp0  topp 1k",
+             "RINN  inn0  topn 1k",
+             f"XLDP  topp 0 cparasitic c={load:g}",
+             f"XLDN  topn 0 cparasitic c={load:g}",
+             "VCLKS clks  0 pulse(0 {vdd} 31.25n 200p 200p 31.05n 62.5n)",
+             "RCLK  clks  clk 50",
+             "XPRE  topp topn prep pren vdd 0 preamp",
+             "XLAT  prep pren clk outp outn vdd 0 latch",
+             "XWOP  outp 0 cparasitic c=5f",
+             "XWON  outn 0 cparasitic c=5f",
+             ".nodeset v(outp)=0 v(outn)={vdd}",
+             ".save v(outp) v(outn)"]
+
+    def decide(level, difference, name):
+        return [f"alter vinp dc = {level:g} + {difference}/2",
+                f"alter vinn dc = {level:g} - {difference}/2",
+                "tran 1n 62n",
+                *measure("tran", "outp_end", "find v(outp) at=61n"),
+                *measure("tran", "outn_end", "find v(outn) at=61n"),
+                "let decision = outp_end - outn_end",
+                "set decision = \"$&decision\"",
+                "setplot const",
+                f"let {name} = $decision",
+                f"if abs({name}) < 0.5",
+                f"  echo \"offset: no decision\"",
+                f"  let {name} = 0/0",
+                "end"]
+
+    steps = []
+    for index, level in enumerate(OFFSET_LEVELS):
+        steps += decide(level, OFFSET_SPAN, f"ends_high_{index}")
+        steps += decide(level, -OFFSET_SPAN, f"ends_low_{index}")
+        steps += emit(f"window_high_{index}", f"ends_high_{index}")
+        steps += emit(f"window_low_{index}", f"ends_low_{index}")
+        steps += [f"let low = {-OFFSET_SPAN:g}", f"let high = {OFFSET_SPAN:g}",
+                  f"repeat {OFFSET_HALVING}",
+                  "  let middle = (low + high)/2",
+                  *("  " + line for line in decide(level, "$&middle", "difference")),
+                  "  if difference > 0",
+                  "    let high = middle",
+                  "  else",
+                  "    let low = middle",
+                  "  end",
+                  "end"]
+        steps += emit(f"offset_{index}", "(low + high)/2")
+    return "\n".join(lines) + "\n" + control(steps)
+
+
+def noise_deck(header, netlist, corner):
+    text = (ROOT / "bench/noise.sp").read_text()
+    body = [line for line in text.splitlines()[1:] if not line.lower().startswith(".include ../circuit")]
+    deck = deck_head("comparator input-referred noise estimate", header, netlist) + "\n".join(body) + "\n"
+    if "input_noise_uv" not in deck:
+        raise BlockError("bench/noise.sp no longer prints input_noise_uv")
+    return deck
+
+
+NOISE_LINE = re.compile(r"^input_noise_uv\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def noise_figure(text):
+    found = NOISE_LINE.findall(text)
+    if len(found) != 1:
+        raise BlockError(f"noise: {len(found)} lines of input_noise_uv, expected one")
+    try:
+        noise = float(found[0]) * 1e-6
+    except ValueError as error:
+        raise BlockError(f"noise: '{found[0]}' is not a number") from error
+    if not np.isfinite(noise) or noise <= 0:
+        raise BlockError(f"noise: {found[0]} uV is not a noise")
+    return noise
+
+
+def offset_figures(records):
+    for index in range(len(OFFSET_LEVELS)):
+        if value(records, f"window_high_{index}") <= 0 or value(records, f"window_low_{index}") >= 0:
+            raise BlockError(f"offset: decisions at plus and minus {OFFSET_SPAN} V do not bracket "
+                             f"the threshold at {OFFSET_LEVELS[index]} V")
+    return values(records, [f"offset_{index}" for index in range(len(OFFSET_LEVELS))])
+
+
+# ============================================================================
+# Deck 5: plate drivers, settling and VCM leakage
+# ============================================================================
+# Both merged arrays at trim code 4 with their 18 drivers, the open switches
+# and the comparator (latch in reset) on the top nodes, VREF and VCM through
+# their source impedances. The top plates start 0.13 V either side of VCM and
+# the moves of steps 2 to 4 follow 70 ns apart: the whole P side to ground, P
+# C128 back to VCM, N C64 to VREF. Each is read at the next latch edge
+# (31.25 ns) and at the end of its 70 ns, where it has settled, so the residue
+# holds no DC sag of VCM (the model takes that from the VCM leakage). Steps 5
+# to 10 take the C64 figure, because every smaller plate has a VCM switch at
+# least as wide for its capacitance, and a run of their own cost 9 s of CPU
+# more for residues under 1e-4.
+
+SETTLE_FIRST = 20e-9
+MOVES = (("p", None), ("p", 0), ("n", 1))
+RESIDUE_STEPS = 9
+
+
+def settle_deck(header, netlist, corner):
+    edge = 200e-12
+    controls = {(side, kind, plate): [] for side in "pn" for kind in ("up", "dn")
+                for plate in range(len(PLATES))}
+    for step, (side, plate) in enumerate(MOVES):
+        at = SETTLE_FIRST + step * SETTLE_SPACING
+        if plate is None:
+            for each in range(len(PLATES)):
+                controls[(side, "dn", each)].append((at, 1))
+        elif side == "p":
+            controls[(side, "dn", plate)].append((at, 0))
+        else:
+            controls[(side, "up", plate)].append((at, 1))
+    stop = SETTLE_FIRST + len(MOVES) * SETTLE_SPACING
+
+    lines = [deck_head("plate driver settling with both arrays", header, netlist),
+             "VDD   vdd   0 {vdd}",
+             "VREFS vrefs 0 {vref}",
+             "RREF  vrefs vref 100",
+             "VCMS  vcms  0 {vcm}",
+             "RCM   vcms  vcm 1k",
+             "XDCM  vcm   0 cap_cmim w=44u l=44u",
+             "VHI   hi    0 {vdd}",
+             "VLO   lo    0 0",
+             "VINPS inps  0 {vcm + 0.13}",
+             "VINNS inns  0 {vcm - 0.13}",
+             "RINP  inps  inp 1k",
+             "RINN  inns  inn 1k",
+             "VSMPS smps  0 0",
+             "RSMP  smps  sample 50",
+             "XSWP  inp topp sample vdd 0 sample_switch",
+             "XSWN  inn topn sample vdd 0 sample_switch",
+             "XWTP  topp 0 cparasitic c=3f",
+             "XWTN  topn 0 cparasitic c=3f"]
+    comparator_load(lines)
+    for (side, kind, plate), changes in controls.items():
+        name = f"{side}{kind}{plate}"
+        if not changes:
+            lines.append(f"V{name.upper()} {name} 0 0")
+            continue
+        times, levels, level = [0.0], [0.0], 0.0
+        for at, state in changes:
+            times += [at, at + edge]
+            levels += [level, state * corner.vdd]
+            level = state * corner.vdd
+        lines.append(f"V{name.upper()} {name} 0 {pwl(times, levels)}")
+    for side in "pn":
+        for plate, width in enumerate(PLATE_WIDTHS):
+            lines.append(f"XD{side.upper()}{plate} {side}up{plate} {side}dn{plate} "
+                         f"{side}{PLATE_PORTS[plate]} vref vcm vdd 0 plate_driver wcm={width}")
+        plates = " ".join(f"{side}{port}" for port in PLATE_PORTS)
+        lines.append(f"XA{side.upper()} top{side} {plates} hi lo lo hi lo lo hi vdd 0 cap_array")
+    lines += [".ic v(topp)={vcm + 0.13} v(topn)={vcm - 0.13} v(xap.sub)={vcm + 0.13} v(xan.sub)={vcm - 0.13}",
+              ".save v(topp) v(topn)"]
+
+    steps = [f"tran 1n {stop:.6g}", "let top_difference = v(topp) - v(topn)"]
+    for step in range(len(MOVES)):
+        at = SETTLE_FIRST + step * SETTLE_SPACING
+        for tag, when in (("before", at - 1e-9), ("edge", at + LATCH_DELAY),
+                          ("settled", at + SETTLE_SPACING - 1e-9)):
+            steps += measure("tran", f"{tag}_value", f"find top_difference at={when:.6g}")
+            steps += emit(f"{tag}_{step}", f"{tag}_value")
+    return "\n".join(lines) + "\n" + control(steps)
+
+
+def settle_figures(records):
+    residue = []
+    for step in range(len(MOVES)):
+        before, edge, settled = values(records, [f"{tag}_{step}" for tag in ("before", "edge", "settled")])
+        move = settled - before
+        if abs(move) < 1e-4:
+            raise BlockError(f"settle: step {step + 2} moved the top plates by only {move:.2e} V")
+        residue.append((edge - settled) / move)
+    residue += [residue[-1]] * (RESIDUE_STEPS - len(MOVES))
+    return np.array(residue)
+
+
+def vcm_leak_deck(header, netlist, corner):
+    lines = [deck_head("VCM leakage of the plate drivers", header, netlist),
+             "VDD   vdd   0 {vdd}",
+             "VREF  vref  0 {vref}",
+             "VCM   vcm   0 {vcm}",
+             "VUP   up    0 0",
+             "VDN   dn    0 {vdd}"]
+    for plate, width in enumerate(PLATE_WIDTHS):
+        lines += [f"VAM{plate} vcm cm{plate} 0",
+                  f"XD{plate} up dn plate{plate} vref cm{plate} vdd 0 plate_driver wcm={width}"]
+    steps = ["op"]
+    steps += [line for plate in range(len(PLATES)) for line in emit(f"ground_{plate}", f"i(vam{plate})")]
+    steps += ["alter vdn dc = 0", f"alter vup dc = {corner.vdd:g}", "op"]
+    steps += [line for plate in range(len(PLATES)) for line in emit(f"vref_{plate}", f"i(vam{plate})")]
+    return "\n".join(lines) + "\n" + control(steps)
+
+
+def vcm_leak_figures(records):
+    ground = values(records, [f"ground_{plate}" for plate in range(len(PLATES))])
+    vref = values(records, [f"vref_{plate}" for plate in range(len(PLATES))])
+    return ground, vref
+
+
+# ============================================================================
+# Whole set
+# ============================================================================
+
+DECKS = (
+    ("weights",  weights_deck),
+    ("charge",   charge_deck),
+    ("switch",   switch_deck),
+    ("offset",   offset_deck),
+    ("noise",    noise_deck),
+    ("settle",   settle_deck),
+    ("vcm_leak", vcm_leak_deck),
+)
+
+
+def array_origin(netlist):
+    """Whether the netlist holds the extracted cap_array or its schematic."""
+    text = Path(netlist).read_text(errors="replace")
+    return "extracted array" if "extracted by Magic" in text else "schematic array"
+
+
+def extract(folder, header, netlist, corner):
+    """Simulate every block at the corner of header and return Parameters.
+
+    folder receives one subfolder per deck; header and netlist are the
+    signoff header (models, seed, options, parameters) and the cells file;
+    corner gives vdd, vref, vcm and temp, which must match the header.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    cpu = {}
+    logs = {name: run_deck(folder, name, build(header, netlist, corner), cpu) for name, build in DECKS}
+    print(f"blocks: total      {sum(cpu.values()):6.2f} s CPU", file=sys.stderr)
+
+    arrays = weights_figures(read_records(logs["weights"]))
+    charge = charge_figures(folder, corner)
+    switch = switch_figures(read_records(logs["switch"]), folder)
+    offset = offset_figures(read_records(logs["offset"]))
+    noise = noise_figure(logs["noise"])
+    residue = settle_figures(read_records(logs["settle"]))
+    leak_ground, leak_vref = vcm_leak_figures(read_records(logs["vcm_leak"]))
+
+    sides = {}
+    for side in "pn":
+        sides[side] = Side(
+            plates=arrays[side]["plates"], trim128=arrays[side]["trim128"],
+            trim64=arrays[side]["trim64"], main_node=arrays[side]["main_node"],
+            sub_node=arrays[side]["sub_node"],
+            grid=charge["grid"], qx=charge[side],
+            open_grid=OPEN_INPUTS.copy(), open_charge=switch[side]["open_charge"],
+            ron_grid=RON_INPUTS.copy(), ron=switch[side]["ron"],
+            leak_input=LEAK_INPUTS.copy(), leak_top=LEAK_TOPS.copy(), leak=switch[side]["leak"])
+
+    origin = array_origin(netlist)
+    sources = {
+        "plates": f"weights deck, AC on the top node, trim code 0, {origin}",
+        "trim128": f"weights deck, codes 1, 2 and 4 less code 0, {origin}",
+        "trim64": f"weights deck, codes 1, 2 and 4 less code 0, {origin}",
+        "main_node": f"weights deck, split, trim elements taken off, {origin}",
+        "sub_node": f"weights deck, AC on the sub-DAC node, split, {origin}",
+        "qx": "charge deck, transient walk less DC current, schematic switch, preamp and latch",
+        "ron": "switch deck, transient, top pin 10 mV above the input, schematic",
+        "open_charge": "switch deck, transient onto 2.053 pF through 1 kohm, schematic",
+        "leak": "switch deck, DC sweep with SAMPLE low, schematic",
+        "offset": "offset deck, binary search to 20 uV, preamp and latch schematic",
+        "noise": "noise deck, bench/noise.sp estimate, preamp and latch schematic",
+        "residue": f"settle deck, steps 2 to 4 simulated, C64 figure for steps 5 to 10, {origin}",
+        "vcm_leak_ground": "vcm_leak deck, DC operating point, plate at ground, schematic",
+        "vcm_leak_vref": "vcm_leak deck, DC operating point, plate at VREF, schematic",
+    }
+    return Parameters(
+        p=sides["p"], n=sides["n"],
+        comparator=Comparator(offset_cm=np.array(OFFSET_LEVELS), offset=offset, noise=noise),
+        drivers=Drivers(residue=residue, vcm_leak_ground=leak_ground, vcm_leak_vref=leak_vref),
+        vref=corner.vref, vcm=corner.vcm, vdd=corner.vdd, temp=corner.temp,
+        sources=sources)
+
+
+def corner_from_environment():
+    try:
+        return Corner(vdd=float(os.environ["SIGNOFF_VDD"]), vref=float(os.environ["SIGNOFF_VREF"]),
+                      vcm=float(os.environ["SIGNOFF_VCM"]), temp=float(os.environ["SIGNOFF_TEMP"]),
+                      name=os.environ.get("SIGNOFF_CORNER", ""))
+    except KeyError as missing:
+        raise BlockError(f"{missing} not set") from None
+
+
+def from_environment(subfolder="blocks"):
+    """extract() in a command bench, from the SIGNOFF_* variables."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"]) / subfolder
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise BlockError(f"{missing} not set") from None
+    return extract(folder, header, netlist, corner_from_environment())
+
+
+def summary(parameters):
+    """Printable lines of the main figures."""
+    unit = parameters.p.plates[:6].sum() / 252
+    lines = []
+    for name, side in (("p", parameters.p), ("n", parameters.n)):
+        lines += [
+            f"{name} plates_cu     = {' '.join(f'{c / unit:.3f}' for c in side.plates)}",
+            f"{name} trim128_cu    = {' '.join(f'{c / unit:.3f}' for c in side.trim128)}",
+            f"{name} trim64_cu     = {' '.join(f'{c / unit:.3f}' for c in side.trim64)}",
+            f"{name} main_node_ff  = {side.main_node * 1e15:.2f}",
+            f"{name} sub_node_ff   = {side.sub_node * 1e15:.2f}",
+            f"{name} qx_fc         = {side.qx.min() * 1e15:.2f} to {side.qx.max() * 1e15:.2f}",
+            f"{name} ron_ohm       = {side.ron.min():.0f} to {side.ron.max():.0f}",
+            f"{name} open_fc       = {side.open_charge.min() * 1e15:.3f} to {side.open_charge.max() * 1e15:.3f}",
+            f"{name} leak_na       = {side.leak.min() * 1e9:.3f} to {side.leak.max() * 1e9:.3f}",
+        ]
+    comparator, drivers = parameters.comparator, parameters.drivers
+    lines += [
+        f"unit_ff         = {unit * 1e15:.3f}",
+        f"offset_uv       = {' '.join(f'{o * 1e6:.1f}' for o in comparator.offset)}",
+        f"noise_uv        = {comparator.noise * 1e6:.1f}",
+        f"residue         = {' '.join(f'{r:.2e}' for r in drivers.residue)}",
+        f"vcm_ground_na   = {' '.join(f'{i * 1e9:.3f}' for i in drivers.vcm_leak_ground)}",
+        f"vcm_vref_na     = {' '.join(f'{i * 1e9:.4f}' for i in drivers.vcm_leak_vref)}",
+    ]
+    return lines
+
+
+def main():
+    try:
+        parameters = from_environment()
+    except BlockError as error:
+        sys.exit(f"blocks: {error}")
+    print("\n".join(summary(parameters)))
+
+
+if __name__ == "__main__":
+    main()
