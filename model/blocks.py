@@ -70,6 +70,7 @@ class Corner:
 # ============================================================================
 
 RECORD = re.compile(r"^(rec_\w+) = (\S+)$")
+RECORD_START = re.compile(r"^rec_\w+ =")
 
 
 def read_records(text):
@@ -78,6 +79,8 @@ def read_records(text):
     for line in text.splitlines():
         match = RECORD.match(line.strip())
         if not match:
+            if RECORD_START.match(line.strip()):
+                raise BlockError(f"garbled record '{line.strip()}'")
             continue
         name, word = match.groups()
         try:
