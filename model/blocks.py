@@ -513,8 +513,8 @@ def switch_figures(records, folder):
 # ============================================================================
 # The offset is found by a binary search of one clock period each, preamp and
 # latch together, with the inputs on the array's load behind 1 kohm. Sources
-# are altered between runs, never re-parsed, because a re-parse draws new
-# mismatch. The noise deck is the noise testbench itself with the cells of this
+# are altered between runs and the deck is never re-parsed (no alterparam or
+# reset), so every run sees the same mismatch draw. The noise deck is the noise testbench itself with the cells of this
 # run in place of its includes.
 
 def offset_deck(header, netlist, corner):
