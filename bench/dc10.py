@@ -73,7 +73,7 @@ def main():
     # ========================================================================
 
     try:
-        parameters = blocks.extract(folder / "blocks", header, netlist, os.environ)
+        parameters = blocks.extract(folder / "blocks", header, netlist, blocks.corner_from_environment())
         vdiff = np.array(inputs)
         model = Converter(parameters).convert(parameters.vcm + vdiff / 2, parameters.vcm - vdiff / 2)
     except (OSError, RuntimeError, ValueError) as error:

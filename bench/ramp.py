@@ -29,7 +29,7 @@ def main():
         sys.exit(f"ramp: {missing} not set")
 
     try:
-        parameters = blocks.extract(folder, header, netlist, os.environ)
+        parameters = blocks.extract(folder / "blocks", header, netlist, blocks.corner_from_environment())
         converter = Converter(parameters)
         rng = np.random.default_rng(1)
 

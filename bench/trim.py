@@ -29,7 +29,7 @@ def main():
         sys.exit(f"trim: {missing} not set")
 
     try:
-        parameters = blocks.extract(folder, header, netlist, os.environ)
+        parameters = blocks.extract(folder / "blocks", header, netlist, blocks.corner_from_environment())
         converter = Converter(parameters)
 
         # The tester's noise draws follow the mismatch seed, so a sample repeats.

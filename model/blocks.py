@@ -49,7 +49,6 @@ OFFSET_HALVING = 11           # 40 mV / 2^11 = 20 uV
 SETTLE_SPACING = 70e-9        # one move per spacing, settled by its end
 LATCH_DELAY    = 31.25e-9     # move to the next latch edge
 SAMPLED_INPUT  = 0.13         # each top plate off VCM, +0.26 V differential
-NGSPICE_LIMIT  = 300          # seconds of wall time for one deck
 
 
 class BlockError(RuntimeError):
@@ -106,6 +105,10 @@ def values(records, names):
     return np.array([value(records, name) for name in names])
 
 
+REPEATED = "repeated with a 0.2 ns step limit"
+RECOVERABLE = ("simulation(s) aborted", "Timestep too small", "timestep too small")
+
+
 def run_deck(folder, name, text, cpu_log):
     """Write and run one deck, return its log text."""
     work = Path(folder) / name
@@ -119,11 +122,7 @@ def run_deck(folder, name, text, cpu_log):
     start = time.monotonic()
     # stderr goes to its own file, because its notes would split printed records
     with open(log_path, "w") as log, open(error_path, "w") as errors:
-        try:
-            run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=log,
-                                 stderr=errors, timeout=NGSPICE_LIMIT)
-        except subprocess.TimeoutExpired as error:
-            raise BlockError(f"{name}: ngspice ran over {NGSPICE_LIMIT} s, see {log_path}") from error
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=log, stderr=errors)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     cpu_log[name] = cpu
@@ -134,9 +133,11 @@ def run_deck(folder, name, text, cpu_log):
     both = output + error_path.read_text(errors="replace")
     if run.returncode != 0:
         raise BlockError(f"{name}: ngspice exited with {run.returncode}, see {log_path}")
+    # A transient that a deck repeats after it stopped counts only once repeated.
+    repeats = output.count(REPEATED)
     for fatal in ("simulation(s) aborted", "Timestep too small", "timestep too small",
                   "iteration limit reached", "no such vector"):
-        if fatal in both:
+        if both.count(fatal) > (repeats if fatal in RECOVERABLE else 0):
             raise BlockError(f"{name}: ngspice reports '{fatal}', see {log_path} and {error_path}")
     return output
 
@@ -240,15 +241,21 @@ def weights_figures(records):
         plates = merged[0]
         trim128 = np.array([merged[code][0] - plates[0] for code in (1, 2, 4)])
         trim64 = np.array([merged[code][1] - plates[1] for code in (1, 2, 4)])
-        main_node = (value(records, f"main_{side}_top") - row("main")[:6].sum()
+        # Split, each node's couplings to the held plates and to the other node;
+        # the held sub-DAC source returns the coupling with the opposite sign.
+        main_plates = row("main")
+        sub_plates = row("sub")
+        coupling = -value(records, f"main_{side}_sub")
+        main_node = (value(records, f"main_{side}_top") - main_plates.sum() - coupling
                      - trim128.sum() - trim64.sum())
-        sub_node = value(records, f"sub_{side}_sub") - row("sub")[6:].sum()
+        sub_node = value(records, f"sub_{side}_sub") - sub_plates.sum() - coupling
         if np.any(plates <= 0) or np.any(trim128 <= 0) or np.any(trim64 <= 0):
             raise BlockError(f"weights {side}: a plate or trim element is not positive")
-        if main_node <= 0 or sub_node <= 0:
+        if main_node <= 0 or sub_node <= 0 or coupling < 0:
             raise BlockError(f"weights {side}: node capacitance not positive "
-                             f"({main_node:.3e}, {sub_node:.3e} F)")
+                             f"({main_node:.3e}, {sub_node:.3e}, {coupling:.3e} F)")
         result[side] = dict(plates=plates, trim128=trim128, trim64=trim64,
+                            sub_plates=sub_plates, split_coupling=coupling,
                             main_node=main_node, sub_node=sub_node)
     return result
 
@@ -540,6 +547,13 @@ def offset_deck(header, netlist, corner):
         return [f"alter vinp dc = {level:g} + {difference}/2",
                 f"alter vinn dc = {level:g} - {difference}/2",
                 "tran 1n 62n",
+                # A run that stops on a time step too small at the latch edge is
+                # repeated once with the step held under 0.2 ns.
+                "let reached = time[length(time) - 1]",
+                "if reached < 61n",
+                f"  echo \"offset: {REPEATED}\"",
+                "  tran 0.1n 62n 0 0.2n",
+                "end",
                 *measure("tran", "outp_end", "find v(outp) at=61n"),
                 *measure("tran", "outn_end", "find v(outn) at=61n"),
                 "let decision = outp_end - outn_end",
@@ -770,7 +784,8 @@ def extract(folder, header, netlist, corner):
     for side in "pn":
         sides[side] = Side(
             plates=arrays[side]["plates"], trim128=arrays[side]["trim128"],
-            trim64=arrays[side]["trim64"], main_node=arrays[side]["main_node"],
+            trim64=arrays[side]["trim64"], sub_plates=arrays[side]["sub_plates"],
+            split_coupling=arrays[side]["split_coupling"], main_node=arrays[side]["main_node"],
             sub_node=arrays[side]["sub_node"],
             grid=charge["grid"], qx=charge[side],
             open_grid=OPEN_INPUTS.copy(), open_charge=switch[side]["open_charge"],
@@ -782,8 +797,10 @@ def extract(folder, header, netlist, corner):
         "plates": f"weights deck, AC on the top node, trim code 0, {origin}",
         "trim128": f"weights deck, codes 1, 2 and 4 less code 0, {origin}",
         "trim64": f"weights deck, codes 1, 2 and 4 less code 0, {origin}",
-        "main_node": f"weights deck, split, trim elements taken off, {origin}",
-        "sub_node": f"weights deck, AC on the sub-DAC node, split, {origin}",
+        "main_node": f"weights deck, split, trim elements and couplings taken off, {origin}",
+        "sub_node": f"weights deck, AC on the sub-DAC node, split, couplings taken off, {origin}",
+        "sub_plates": f"weights deck, AC on the sub-DAC node, split, {origin}",
+        "split_coupling": f"weights deck, AC on the main top node, split, {origin}",
         "qx": "charge deck, transient walk less DC current, schematic switch, preamp and latch",
         "ron": "switch deck, transient, top pin 10 mV above the input, schematic",
         "open_charge": "switch deck, transient onto 2.053 pF through 1 kohm, schematic",

@@ -18,7 +18,7 @@ common mode of the moment and its noise.
 
 import numpy as np
 
-from model.parameters import MAIN, SUB, Parameters, Side
+from model.parameters import Parameters, Side
 
 
 BOLTZMANN = 1.380649e-23
@@ -26,7 +26,6 @@ SOURCE_RESISTANCE = 1e3
 
 # plate states
 GROUND, MID, TOP = 0, 1, 2
-MAIN_MASK = np.array([1, 1, 1, 1, 1, 1, 0, 0, 0], dtype=float)
 
 # fixed-point passes on Qx
 
@@ -80,10 +79,15 @@ class Array:
         # A disabled element keeps its bottom plate at ground.
         self.fixed_main = side.main_node + side.trim128[~on128].sum() + side.trim64[~on64].sum()
         self.fixed_sub = side.sub_node
+        self.coupling = side.split_coupling
 
-        self.main = self.plates[MAIN].sum() + self.fixed_main
-        self.sub = self.plates[SUB].sum() + self.fixed_sub
-        self.total = self.main + self.sub
+        # While split, each plate couples to both nodes.
+        self.sub_plates = np.array(side.sub_plates, dtype=float)
+        self.main_plates = self.plates - self.sub_plates
+
+        self.main = self.main_plates.sum() + self.fixed_main
+        self.sub = self.sub_plates.sum() + self.fixed_sub
+        self.total = self.plates.sum() + self.fixed_main + self.fixed_sub
 
     def qx(self, v, other):
         return interp2(self.side.grid, self.side.grid, self.side.qx, v, other)
@@ -136,16 +140,24 @@ class Converter:
     def _solve(self, arrays, charges, states, sag, merged, guess):
         """Top-node voltages of both sides for their charges and plate states.
 
-        The fixed-point step carries Qx's small-signal slope on the left, so two
-        passes leave an error far below a microvolt.
+        While split, the sub-DAC node is eliminated through its coupling to the
+        main node, which leaves one equation per side. The fixed-point step
+        carries Qx's small-signal slope on the left, so two passes leave an
+        error far below a microvolt.
         """
         drive = []
         linear = []
         for side in range(2):
             array = arrays[side]
-            plates = array.plates if merged else array.plates * MAIN_MASK
-            drive.append(charges[side] + self._plate_charge(plates, states[side], sag))
-            linear.append((array.total if merged else array.main) + array.slope())
+            main, sub = charges[side]
+            if merged:
+                drive.append(main + sub + self._plate_charge(array.plates, states[side], sag))
+                linear.append(array.total + array.slope())
+            else:
+                share = array.coupling / (array.sub + array.coupling)
+                drive.append(main + self._plate_charge(array.main_plates, states[side], sag)
+                             + share * (sub + self._plate_charge(array.sub_plates, states[side], sag)))
+                linear.append(array.main + array.coupling * (1 - share) + array.slope())
 
         voltage = list(guess)
         for _ in range(PASSES):
@@ -199,14 +211,16 @@ class Converter:
                 value = value + rng.normal(0.0, np.sqrt(kt / arrays[side].total), count)
             held.append(value)
 
-        main_charge = []
-        sub_charge = []
+        # charge of each node, taken against ground, when the switch and the
+        # merging switch open together
+        charges = []
         for side, other in ((0, 1), (1, 0)):
             array = arrays[side]
             v = held[side]
-            main_charge.append(array.plates[MAIN].sum() * (v - params.vcm) + array.fixed_main * v
-                               + array.qx(v, held[other]) + array.open_charge(inputs[side]))
-            sub_charge.append(array.plates[SUB].sum() * (v - params.vcm) + array.fixed_sub * v)
+            main = (array.main_plates.sum() * (v - params.vcm) + array.fixed_main * v
+                    + array.qx(v, held[other]) + array.open_charge(inputs[side]))
+            sub = array.sub_plates.sum() * (v - params.vcm) + array.fixed_sub * v
+            charges.append([main, sub])
 
         # ====================================================================
         # Successive approximation
@@ -223,14 +237,14 @@ class Converter:
 
         for step in range(1, decisions + 1):
             sag = self._sag(*states)
-            voltage = self._solve(arrays, main_charge, states, sag, merged, voltage)
+            voltage = self._solve(arrays, charges, states, sag, merged, voltage)
 
             # Leakage up to this latch edge is taken at the node's value after the
             # move, and moves the node by its charge over the linear capacitance.
             interval = params.period * (0.5 if step == 1 else 1.0)
             for side in range(2):
                 leaked = arrays[side].leak(inputs[side], voltage[side]) * interval
-                main_charge[side] = main_charge[side] + leaked
+                charges[side][0] = charges[side][0] + leaked
                 voltage[side] = voltage[side] + leaked / (arrays[side].total if merged else arrays[side].main)
 
             # part of the last move still to settle
@@ -248,10 +262,7 @@ class Converter:
                 break
 
             # sub-DAC merges at its step 2 levels before comparison 3
-            if not merged:
-                for side in range(2):
-                    main_charge[side] = main_charge[side] + sub_charge[side]
-                merged = True
+            merged = True
 
             # each move raises the node found lower
             plate = step - 2

@@ -26,9 +26,14 @@ class Side:
     # trim elements T0, T1, T2 of the C128 and the C64 bank
     trim128: np.ndarray
     trim64: np.ndarray
-    # array's own main top node to every held node, trim elements excluded
+    # While split, the sub-DAC node couples to every bottom plate (its own three
+    # and, through wiring, the main DAC's) and to the main top node. Each of
+    # plates is the sum of a plate's coupling to both nodes.
+    sub_plates: np.ndarray
+    split_coupling: float
+    # main and sub-DAC top nodes to fixed nodes (supplies, ground), trim
+    # elements and the split coupling excluded
     main_node: float
-    # sub-DAC top node to every held node while split, its plates excluded
     sub_node: float
 
     # charge on the top node outside the array (switch, preamp, wiring),
