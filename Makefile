@@ -20,6 +20,7 @@ $(VENV)/.installed: requirements.txt
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # ============================================================================
 # Generated netlists
