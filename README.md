@@ -43,7 +43,10 @@ The figures below come from one clean-clone run of `.ci/run` on commit 3307edc (
 | trim_sndr, trim_dnl, trim_sndr_59 | 57 dB, 0.5 LSB, 59 dB | none | | not built (model and trim) |
 | logic_bench | 0 failures | 0 | typ only | met |
 | logic_reset | 0 unknown outputs | 0 | typ only | met |
-| flow_setup_slack, flow_hold_slack, flow_violations, flow_area | 0 ns, 0 ns, 0, none | none | | not built (flow) |
+| flow_setup_slack | at least 0 ns | 0.536 ns at slow | worst of slow and fast | met |
+| flow_hold_slack | at least 0 ns | 0.122 ns at fast | worst of slow and fast | met |
+| flow_violations | 0 | 0 | one routed layout | met |
+| flow_area (stretch) | none | 7004 um2 placed | one routed layout | measured |
 | settle_residue + | at most 0.25 LSB | 0.111 LSB at fast_hot | 0.010 to 0.111 | met |
 | convert_cm + | at most 16 LSB | 5.5 LSB at fast_hot | 4.5 to 5.5 | met |
 | order_mid + | 0 order errors | 0 | 0 at every corner | met |
@@ -59,6 +62,8 @@ The figures below come from one clean-clone run of `.ci/run` on commit 3307edc (
 | offset_lo, offset_hi + (stretch) | none | -5.16 mV | -5.16 to 3.22 mV (5 samples a corner) | measured |
 | startup_convert + | at most 16 LSB | 5.9 LSB at fast_hot | 4.9 to 5.9 | met |
 | startup_drdy + | 0 | 0 | 0 at every corner | met |
+
+The four flow rows come from a later `signoff sim signoff/escmerge.toml flow` run, not from that CI run.
 
 The array's own configuration (corners tt, slow_cold and fast_hot) passes DRC with no error and LVS with a match, and holds two project rows on the extracted array alone.
 
@@ -135,6 +140,19 @@ The array is drawn by `tools/draw_cap_array.py` (`make layout`) as one cell of 8
 
 ![cap_array layout](doc/cap_array.png)
 
+The SAR logic is synthesised, placed and routed by OpenROAD-flow-scripts on its ihp-sg13g2 platform (`make flow`, with the settings and constraints in `flow/sar_logic`). The flow loads the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together, repairs setup and hold against both after the clock tree is built, and times the routed block on its extracted parasitics with 5% early and late derates. The constraints are listed in the table below.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| CLK | 62.5 ns (16 MHz) | Registers on both edges, so paths between edges have 31.25 ns |
+| CMPP, CMPN | 0 to 5 ns after the rising edge | The latch decides while CLK is high and its SR stage holds to the next rising edge |
+| RST_N, RES8 | 0 to 5 ns after the rising edge | Static pins, timed as register outputs |
+| Outputs | settled 2 ns after the falling edge | The logic and drivers may take 3 ns of the half period |
+| Clock uncertainty | 0.2 ns setup, 0.05 ns hold | |
+| Input driver, output load | sg13g2_buf_1, 10 fF | |
+
+The routed block is 148.6 x 148.6 um with a core of 12418 um2, and holds 490 cells of 7004 um2 (63 registers, 95 clock buffers and inverters) besides fill. The whole flow takes about 100 s on two threads.
+
 The extracted loads of the array at tt are listed below (pex of `signoff run signoff/cap_array.toml`, nominal extraction, before the merging switch was narrowed).
 
 | Net | Wiring in all (fF) | To VSS and VDD | To TOP | To other bottom plates |
@@ -183,20 +201,22 @@ The testbenches are listed below. Each feeds the inputs through 1 kohm, VREF thr
 | weights (cap_array) | The extracted array alone at trim code 4, weight errors of C128 to C4 against the binary ratio, the unit and the top node's own load, ten mismatch samples at tt |
 | merge (cap_array) | Two extracted arrays loaded with 22 fF each, the H side's plates stepped from VCM to ground while the sub-DAC is split, then MERGE; the H side's top-plate step less the L side's |
 | logic | Verilator testbench against the threshold equations, and the Icarus reset test |
+| flow | The SAR logic through the OpenROAD flow to routing and the KLayout deck. Prints the worst setup and hold slack over the slow and fast corners, the violations and the placed cell area. The violations add the detailed router's DRC errors, the antenna nets after its repair, the max slew, capacitance and fanout violations at the finish and the KLayout minimal deck's errors. The deck's 15 density rules are left out, because the macro's fill sets those densities. |
 
 ## 7. Tools
 
-The project needs `signoff`, ngspice 45 with d_cosim and its vlnggen script, Verilator 5, Icarus Verilog 12 or later, Yosys, KLayout with the PDK's klayout folder (SG13_dev PCells) for the array script, Magic and Netgen (which signoff runs for LVS and extraction), the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3 with NumPy, pytest and the klayout package.
+The project needs `signoff`, ngspice 45 with d_cosim and its vlnggen script, Verilator 5, Icarus Verilog 12 or later, Yosys, KLayout with the PDK's klayout folder (SG13_dev PCells) for the array script, Magic and Netgen (which signoff runs for LVS and extraction), OpenROAD-flow-scripts with OpenROAD under `FLOW_HOME`, the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3 with NumPy, pytest and the klayout package.
 
 ## 8. Open items
 
 The items below are open. `signoff/pending` lists the rows, cells and planted faults among them with their reasons, and the sign-off run ends in SIGNOFF OPEN until they close.
 
-- Not built: the Python model (model_agreement; its Cp sweep, hold leakage, settling residue and VCM-sag terms), the production trim (trim_sndr, trim_dnl, trim_sndr_59), the SAR logic through the OpenROAD flow (flow_setup_slack, flow_hold_slack, flow_violations, flow_area), and the planted circuit fault that moves a figure of the model. The logic fault (C2 and D1 swapped), the circuit fault on a short testbench (the preamp's diode and cross-coupled widths swapped, caught by preamp_hysteresis) and the layout fault (a C64 unit on the C128 track, caught by LVS) are built and caught. The planted fault with the merging switch's gates swapped, which the design review names for R30, is not built.
+- Not built: the Python model (model_agreement; its Cp sweep, hold leakage, settling residue and VCM-sag terms), the production trim (trim_sndr, trim_dnl, trim_sndr_59), and the planted circuit fault that moves a figure of the model. The logic fault (C2 and D1 swapped), the circuit fault on a short testbench (the preamp's diode and cross-coupled widths swapped, caught by preamp_hysteresis) and the layout fault (a C64 unit on the C128 track, caught by LVS) are built and caught. The planted fault with the merging switch's gates swapped, which the design review names for R30, is not built.
 - Not met: stress_margin, -0.69 to -0.76 V over the locked corners and -0.83 V at the crossing ff, 1.32 V, -40 C. The cascoded gate pull-down of the sampling switch sees 1.8 to 2.1 V for about 100 ps at turn-off; six versions were tried, as the design failure note on the switch's discharge stress records. The margin covers the sampling switches' devices only.
 - Not met: order_768 at typ, one order error. Code 768 is about half an LSB wide at trim code 4 on the extracted array, because C128 reads light against the smaller capacitors and the merge moves the top plate by about 0.1 LSB. TRIM128 is there to correct it, and the production trim is not built. One attempt (the narrower merging switch) is recorded in the design failure note on the width of code 768.
 - dc10_2msps (stretch) has no value at slow_cold and slow_hot: its transient stopped on a time step too small (at 2.61 us at slow_cold, at node vref). It is a stretch row and gates nothing; no mend was tried.
 - CPU time over the budget of the architecture: in the clean-clone CI run above, with all eight cores busy, convert took 154 to 171 s of CPU against 1 min, dc10_2msps 97 to 284 s against 2 min, dc10 292 to 310 s and dc8 about 300 s against 4 min, power 304 s against 3 min and sfdr 187 to 261 s against 3 min. Run alone, convert took 111 to 120 s (the design failure note on the whole-converter CPU budget). The whole `.ci/run` took 19.3 minutes on 8 cores (140 CPU-minutes), and it lists the elapsed and CPU time of every testbench run.
+- Not run on the SAR logic: the flow's own LVS and any timing of the routed block at 32 MHz (2 MS/s) through the flow. The routed block's density against the KLayout deck is left to the macro's fill.
 - Not run: mismatch of the array inside the converter (the array's own weights testbench has ten seeds at tt), mismatch of the switches, the DC-input sets and power at the corner crossings, and a linearity record with more than eight DC inputs.
 
 Design failures met on the way are kept in `doc/failures/`, and the design review with the test that covers each finding is in `doc/design_review.rst`.
