@@ -14,6 +14,7 @@ escmerge whole-converter DC conversions
 .include $ROOT/circuit/escmerge.spice
 
 .param tclk=62.5n tconv={16*tclk} tstart=250n res8=0
+.param trim128=4 trim64=4
 .param vd1=-0.25 vd2=0.01 vd3=0.25 vd4=0.25 cm4=0.05
 .csparam vref_c={vref}
 .csparam vcm_c={vcm}

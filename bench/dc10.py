@@ -33,6 +33,7 @@ def write_deck(folder, header, netlist):
         f".include {netlist}\n"
         f".include {folder / 'escmerge.spice'}\n"
         ".param tclk=62.5n res8=0\n"
+        ".param trim128=4 trim64=4\n"
         f".include {ROOT / 'bench/dcinputs.inc'}\n"
         f".include {ROOT / 'bench/dcsteps.inc'}\n"
         f".include {ROOT / 'bench/dcread.inc'}\n"
@@ -79,9 +80,20 @@ def main():
     except (OSError, RuntimeError, ValueError) as error:
         sys.exit(f"dc10: model: {error}")
 
+    # How near each input lies to a transition of the model, so that an
+    # agreement is not read as closer than it is
+    lsb = 2 * parameters.vref / 1024
+    offsets = np.arange(-96, 97) / 64 * lsb
+    local = Converter(parameters).convert(parameters.vcm + (vdiff[:, None] + offsets) / 2,
+                                          parameters.vcm - (vdiff[:, None] + offsets) / 2)
+    steps = np.diff(local, axis=1) != 0
+    middle = offsets[:-1] + np.diff(offsets) / 2
+    margins = [np.min(np.abs(middle[row])) / lsb if row.any() else np.inf for row in steps]
+
     print("# model, noiseless, block parameters from the simulations above")
-    for vin, code, transistors in zip(inputs, model, values):
-        print(f"input {vin:+.4f} V reads {code} on the model ({int(code) - transistors:+d})")
+    for vin, code, transistors, margin in zip(inputs, model, values, margins):
+        print(f"input {vin:+.4f} V reads {code} on the model ({int(code) - transistors:+d}), "
+              f"{margin:.2f} LSB from its nearest transition")
     print(f"agree_lsb = {int(np.max(np.abs(model - np.array(values))))}")
 
 

@@ -11,6 +11,7 @@ escmerge DC-input set at 2 MS/s
 .include $ROOT/circuit/escmerge.spice
 
 .param tclk=31.25n res8=0
+.param trim128=4 trim64=4
 
 .include $ROOT/bench/dcinputs.inc
 .include $ROOT/bench/dcsteps.inc

@@ -11,6 +11,7 @@ escmerge DC-input set, 8-bit mode
 .include $ROOT/circuit/escmerge.spice
 
 .param tclk=62.5n res8=1
+.param trim128=4 trim64=4
 
 .include $ROOT/bench/dcinputs.inc
 .include $ROOT/bench/dcsteps.inc

@@ -12,6 +12,7 @@ escmerge fine DC steps through mid-scale
 
 * 0.6 LSB is 1.172 mV; the eight inputs run from -4.1 to +4.1 mV
 .param tclk=62.5n res8=0
+.param trim128=4 trim64=4
 .param vstep=1.172m vfirst={-3.5*vstep}
 
 .include $ROOT/bench/dcsteps.inc

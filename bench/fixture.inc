@@ -39,11 +39,16 @@ VCLK  clks 0 pulse(0 {vdd} 10n 200p 200p {tclk/2-200p} {tclk})
 RCLK  clks clk 50
 VRST  rst_n 0 pwl(0 0 {2*tclk+25n} 0 {2*tclk+25.2n} {vdd})
 VRES8 res8  0 {res8*vdd}
-VT0   t0    0 0
-VT1   t1    0 0
-VT2   t2    0 {vdd}
 
-XADC vdd 0 vref vcm inp inn clk rst_n res8 t0 t1 t2 t0 t1 t2
+* Trim words from the testbench's trim128 and trim64, bit by bit
+VT128_0 t128_0 0 {vdd*(trim128 - 2*floor(trim128/2))}
+VT128_1 t128_1 0 {vdd*(floor(trim128/2) - 2*floor(trim128/4))}
+VT128_2 t128_2 0 {vdd*floor(trim128/4)}
+VT64_0  t64_0  0 {vdd*(trim64 - 2*floor(trim64/2))}
+VT64_1  t64_1  0 {vdd*(floor(trim64/2) - 2*floor(trim64/4))}
+VT64_2  t64_2  0 {vdd*floor(trim64/4)}
+
+XADC vdd 0 vref vcm inp inn clk rst_n res8 t128_0 t128_1 t128_2 t64_0 t64_1 t64_2
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 drdy escmerge
 
 * Sub-DAC start

@@ -13,6 +13,7 @@ escmerge analog power at 1 MS/s
 .include $ROOT/circuit/escmerge.spice
 
 .param tclk=62.5n res8=0
+.param trim128=4 trim64=4
 .csparam vdd_c={vdd} vref_c={vref} vcm_c={vcm}
 
 .include $ROOT/bench/dcinputs.inc

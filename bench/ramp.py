@@ -56,6 +56,9 @@ def main():
         for code in (255, 256, 767, 768):
             print(f"# code {code} is {1 + linearity.dnl[code]:.3f} LSB wide")
     else:
+        # The histogram check refuses missing codes, so the code density is read directly.
+        inner = counts[trim.INNER]
+        print(f"dnl_lsb = {np.max(np.abs(inner / inner.mean() - 1)):.4f}")
         gaps = np.flatnonzero(counts == 0)
         print(f"# missing codes {' '.join(str(code) for code in gaps[:16])}")
 

@@ -16,6 +16,7 @@ escmerge first conversion from zero boost charge
 .include $ROOT/circuit/escmerge.spice
 
 .param tclk=62.5n res8=0 vdiff=0.3
+.param trim128=4 trim64=4
 .csparam vref_c={vref} vdiff_c={vdiff} tclk_c={tclk} trelease_c={2*tclk+25n}
 
 VINP inps 0 {vcm+vdiff/2}

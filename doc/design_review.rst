@@ -31,8 +31,10 @@ The table below holds the findings of the first review.
        Cp = 15 fF the second threshold falls near 0.26 V instead of 0.5 V.
      - blocking
      - 4 Cu sub-DAC, split after sampling and merged before comparison 3.
-     - Open: the model's per-step threshold error and the letter's order are
-       not built yet.
+     - ``ramp`` prints each comparison's threshold error at full scale for the
+       order built here and for the letter's, and converts a fine ramp in the
+       letter's order, both on the extracted Cp (``threshold_error``,
+       ``letter_threshold_error``, ``letter_codes``, reported).
    * - R2
      - No circuit held the merged sub-DAC, so no row would notice its loss.
      - blocking
@@ -46,8 +48,8 @@ The table below holds the findings of the first review.
      - serious
      - convert judged against the ideal 2 Vpp line at inputs of 0.25 V or
        less; SNDR tone 0.5 dB below the measured end transitions.
-     - ``convert``; ``dc10`` prints the gain error. Open: the trim bench's tone
-       level and end-code count.
+     - ``convert``; ``dc10`` prints the gain error; ``trim`` prints the tone in
+       dBFS and the count of end codes; the trim pytest with a 1.0 V tone.
    * - R4
      - A misread bit index leaves 248 to 256 codes missing, which the DC rows
        pass.
@@ -65,15 +67,16 @@ The table below holds the findings of the first review.
      - Separate P and N trim words cannot be told apart by a histogram.
      - serious
      - One trim word per capacitor drives the banks of both sides.
-     - The top level wires TRIM128 and TRIM64 to both arrays. Open: the trim
-       solver pytest.
+     - The top level wires TRIM128 and TRIM64 to both arrays. The trim pytest
+       with weight errors of both signs on both sides returns its exact words.
    * - R7
      - Repeating the long runs per trim sample breaks the CI time budget.
      - serious
      - Short block runs per trim sample; faults on short benches.
-     - CI logs the elapsed and CPU time of each testbench run. Open: at
-       reltol 1e-4 convert, dc10_2msps and power run over their budgets,
-       though the whole CI stays within 30 minutes on 8 cores; trim samples.
+     - CI logs the elapsed time of each testbench run and the CPU time of its
+       ngspice runs. At reltol 1e-4 convert, dc10_2msps and power run over
+       their budgets, and a trim sample takes about 20 s, though the whole CI
+       stays within 30 minutes on 8 cores.
    * - R8
      - A PMOS pair with a saturated tail does not fit under 1.08 V at 0.5 V
        common mode at slow_cold.
@@ -104,13 +107,15 @@ The table below holds the findings of the first review.
    * - R12
      - Cp is not linear and mostly lies outside the array.
      - serious
-     - The model takes the top node's charge curve from a transistor sweep.
-     - Open: the model.
+     - The model takes the top node's charge against both top-node voltages
+       from a transistor walk of switch, preamp and latch at its corner.
+     - ``model_agreement`` (``dc10``, every corner).
    * - R13
      - A 6 um switch leaks up to 1.7 LSB over a hold at fast_hot.
      - serious
      - Switch of 0.65 um; hold leakage term in the model.
-     - ``hold_droop`` (``hold`` bench). Open: the model's leakage term.
+     - ``hold_droop`` (``hold`` bench); the model's leakage term from a DC
+       sweep of the open switch, and ``model_agreement`` at fast_hot.
    * - R14
      - The period map left the return of the plates to VCM undefined.
      - minor
@@ -153,8 +158,9 @@ The table below holds the findings of the first review.
      - A trim word or RES8 changing mid-conversion corrupts it.
      - minor
      - RES8 registered at track start; DOUT[1:0] reads 0 in 8-bit mode.
-     - Logic testbench toggles RES8 at every cycle offset. Open: the trim
-       procedure's discarded conversion.
+     - Logic testbench toggles RES8 at every cycle offset. The trim procedure
+       discards the first conversion after each write, which a trim pytest
+       checks with a converter that corrupts that conversion.
    * - R20
      - The stress figure was printed but held by nothing.
      - minor
@@ -172,7 +178,8 @@ The table below holds the findings of the first review.
      - 16 hits per code read up to 0.5 LSB of DNL from noise alone.
      - serious
      - Tester ramp of at least 256 hits per code.
-     - Open: the trim bench and its pytest.
+     - ``trim_dnl`` at 256 hits per code or more; the trim pytest of an ideal
+       converter with 400 uV of comparator noise.
    * - R23
      - Tracking that ends on the latch edge leaves the preamp 9 mV behind.
      - serious
@@ -215,7 +222,9 @@ held, and the table below gives their fixes.
      - serious
      - Project row on the residue at the latch edge against its settled
        value, VCM and VREF loaded, at every corner.
-     - ``settle_residue``. Open: the residues as a model parameter.
+     - ``settle_residue``. The model takes the residue of each move at its
+       latch edge from a short run of both arrays and all plate drivers at its
+       corner.
    * - R27
      - VCM 1% above VREF/2 moves the second threshold by 5 mV, so codes 768,
        769, 254 and 255 never occur, and every testbench uses exactly 0.5 V.
@@ -258,7 +267,8 @@ the project's own finding on the preamplifier's load.
        16.7 um. The settle testbench takes its reference from a run with VCM
        held at its source.
      - ``vcm_deviation`` (0.5 mV at every latch edge, every corner),
-       ``order_768`` and ``settle_residue``. Open: the model's VCM-sag term.
+       ``order_768`` and ``settle_residue``. The model's VCM-sag term takes
+       each driver's leakage from a DC run at its corner.
    * - R30
      - The split sub-DAC changes no code, and the datasheet said that it took
        its level from the first two decisions.

@@ -109,6 +109,20 @@ REPEATED = "repeated with a 0.2 ns step limit"
 RECOVERABLE = ("simulation(s) aborted", "Timestep too small", "timestep too small")
 
 
+def transient(stop, step="1n"):
+    """A transient that is repeated once, its step held under 0.2 ns, if it stops early.
+
+    The SG13G2 models stop some runs on a time step too small where a latch or
+    a switch turns over, and a run with a shorter step limit gets through.
+    """
+    return [f"tran {step} {stop:.6g}",
+            "let reached = time[length(time) - 1]",
+            f"if reached < {stop * 0.999:.6g}",
+            f"  echo \"{REPEATED}\"",
+            f"  tran 0.1n {stop:.6g} 0 0.2n",
+            "end"]
+
+
 def run_deck(folder, name, text, cpu_log):
     """Write and run one deck, return its log text."""
     work = Path(folder) / name
@@ -335,7 +349,7 @@ def charge_deck(header, netlist, corner):
     steps = ["set wr_singlescale", "option numdgt=12",
              f"dc vtopp {low:g} {high + 1e-6:g} {CHARGE_STEP:g} vtopn {low:g} {high + 1e-6:g} {CHARGE_STEP:g}",
              "wrdata leak.txt v(topp) v(topn) vtopp#branch vtopn#branch",
-             f"tran 1n {stop:.6g}",
+             *transient(stop),
              "wrdata walk.txt v(topp) v(topn) vtopp#branch vtopn#branch"]
     return "\n".join(lines) + "\n" + control(steps)
 
@@ -409,7 +423,14 @@ def charge_figures(folder, corner):
     qp = charges["p"] - charges["p"][centre, centre]
     # the N table is indexed (this side, other side)
     qn = (charges["n"] - charges["n"][centre, centre]).T
-    return dict(grid=grid, p=qp, n=qn, leak_p=leaks[0], leak_n=leaks[1])
+
+    # Both sides take the mean of the two tables. The walk crosses the diagonal
+    # in another direction for each side, and the preamp's slow settling there
+    # left 0.7 fC between the sides at equal inputs of 0.25 V even with nominal
+    # devices, which moved whole code groups. The preamp's mismatch is carried
+    # by the offset.
+    mean = 0.5 * (qp + qn)
+    return dict(grid=grid, p=mean, n=mean.copy(), leak_p=leaks[0], leak_n=leaks[1])
 
 
 # ============================================================================
@@ -479,7 +500,7 @@ def switch_deck(header, netlist, corner):
              f"dc vtopr {low:g} {high + 1e-6:g} {step:g} vinr {LEAK_INPUTS[0]:g} "
              f"{LEAK_INPUTS[-1] + 1e-6:g} {istep:g}",
              "wrdata leak.txt v(topr) v(inr) vampp#branch vampn#branch",
-             f"tran 1n {stop:.6g}"]
+             *transient(stop)]
     for k in range(len(RON_INPUTS)):
         at = RON_START + (k + 1) * RON_STEP - 1e-9
         for side in "pn":
@@ -546,14 +567,7 @@ def offset_deck(header, netlist, corner):
     def decide(level, difference, name):
         return [f"alter vinp dc = {level:g} + {difference}/2",
                 f"alter vinn dc = {level:g} - {difference}/2",
-                "tran 1n 62n",
-                # A run that stops on a time step too small at the latch edge is
-                # repeated once with the step held under 0.2 ns.
-                "let reached = time[length(time) - 1]",
-                "if reached < 61n",
-                f"  echo \"offset: {REPEATED}\"",
-                "  tran 0.1n 62n 0 0.2n",
-                "end",
+                *transient(62e-9),
                 *measure("tran", "outp_end", "find v(outp) at=61n"),
                 *measure("tran", "outn_end", "find v(outn) at=61n"),
                 "let decision = outp_end - outn_end",
@@ -692,7 +706,7 @@ def settle_deck(header, netlist, corner):
     lines += [".ic v(topp)={vcm + 0.13} v(topn)={vcm - 0.13} v(xap.sub)={vcm + 0.13} v(xan.sub)={vcm - 0.13}",
               ".save v(topp) v(topn)"]
 
-    steps = [f"tran 1n {stop:.6g}", "let top_difference = v(topp) - v(topn)"]
+    steps = [*transient(stop), "let top_difference = v(topp) - v(topn)"]
     for step in range(len(MOVES)):
         at = SETTLE_FIRST + step * SETTLE_SPACING
         for tag, when in (("before", at - 1e-9), ("edge", at + LATCH_DELAY),
@@ -801,7 +815,7 @@ def extract(folder, header, netlist, corner):
         "sub_node": f"weights deck, AC on the sub-DAC node, split, couplings taken off, {origin}",
         "sub_plates": f"weights deck, AC on the sub-DAC node, split, {origin}",
         "split_coupling": f"weights deck, AC on the main top node, split, {origin}",
-        "qx": "charge deck, transient walk less DC current, schematic switch, preamp and latch",
+        "qx": "charge deck, transient walk less DC current, mean of both sides, schematic switch, preamp and latch",
         "ron": "switch deck, transient, top pin 10 mV above the input, schematic",
         "open_charge": "switch deck, transient onto 2.053 pF through 1 kohm, schematic",
         "leak": "switch deck, DC sweep with SAMPLE low, schematic",

@@ -87,3 +87,15 @@ def test_sampled_cpu_of_a_busy_process(tmp_path):
     assert 0.9 <= seconds <= 1.3
     bench_times.write_cpu({1: (folder, seconds), 2: (folder, 0.5)}, tmp_path / "cpu.txt")
     assert bench_times.read_cpu(tmp_path / "cpu.txt")[tmp_path.resolve()] == round(seconds + 0.5, 2)
+
+
+def test_cpu_of_a_command_testbench_sums_its_own_folders(tmp_path):
+    # a command testbench runs ngspice in folders under its run folder
+    make_run(tmp_path / "cfg/spec/trim/slow_hot_sample_1", 0.0, 20.0)
+    make_run(tmp_path / "cfg/spec/trim/slow_hot_sample_10", 0.0, 30.0)
+    run_folder = tmp_path / "cfg/spec/trim/slow_hot_sample_1"
+    cpu = tmp_path / "cpu.txt"
+    cpu.write_text(f"4.5 {run_folder / 'blocks/charge'}\n2.25 {run_folder / 'blocks/offset'}\n"
+                   f"7.0 {tmp_path / 'cfg/spec/trim/slow_hot_sample_10/blocks/charge'}\n")
+    rows = bench_times.listing(tmp_path, bench_times.read_cpu(cpu))
+    assert [row[3] for row in rows] == [6.75, 7.0]

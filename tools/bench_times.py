@@ -100,7 +100,10 @@ def listing(top, cpu):
         if folder.is_dir():
             seconds = run_seconds(folder)
             if seconds is not None:
-                rows.append((folder.parent.name, folder.name, seconds, cpu.get(folder.resolve())))
+                # command testbenches run ngspice in folders of their own under the run folder
+                run = folder.resolve()
+                used = [value for where, value in cpu.items() if where == run or run in where.parents]
+                rows.append((folder.parent.name, folder.name, seconds, sum(used) if used else None))
     return rows
 
 
@@ -133,7 +136,8 @@ def main():
     for bench, (seconds, cpu_seconds) in sorted(totals.items()):
         print(f"{bench:<14} {'all runs':<24} {seconds:9.1f} {cpu_seconds:8.1f}")
     if cpu:
-        print("CPU s is sampled from /proc every 0.5 s, so a run reads low by up to 0.5 s; '-' is a run too short to sample.")
+        print("CPU s is ngspice's alone, sampled from /proc every 0.5 s, so a run reads low by up to 0.5 s")
+        print("for each ngspice process; '-' is a run with no ngspice process long enough to sample.")
 
 
 if __name__ == "__main__":

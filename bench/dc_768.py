@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# dc_768.py  fine DC steps through codes 767/768 at the trimmed words
+# ----------------------------------------------------------------------------
+"""Trim the model at the corner signoff gives, then step the transistors through code 768 at those words."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import dc_order  # noqa: E402
+import dc_post  # noqa: E402
+from model import blocks, trim  # noqa: E402
+from model.converter import Converter  # noqa: E402
+
+ROOT = Path.cwd()
+
+# On the extracted array the full scale is 0.963 to 0.968 V over the corners, so
+# the 767/768 transition lies near +0.482 V. The second comparison tests this
+# input against VCM itself, so a sag of VCM moves it by the whole of the sag.
+FIRST = 0.4776
+STEP = 1.4e-3
+
+
+def write_deck(folder, header, netlist, words):
+    top = (ROOT / "circuit/escmerge.spice").read_text().replace("$ROOT", str(ROOT))
+    (folder / "escmerge.spice").write_text(top)
+    deck = folder / "dc_768.sp"
+    deck.write_text(
+        "escmerge fine DC steps through codes 767/768\n"
+        f".include {header}\n"
+        f".include {netlist}\n"
+        f".include {folder / 'escmerge.spice'}\n"
+        ".param tclk=62.5n res8=0\n"
+        f".param trim128={words[0]} trim64={words[1]}\n"
+        f".param vstep={STEP} vfirst={FIRST}\n"
+        f".include {ROOT / 'bench/dcsteps.inc'}\n"
+        f".include {ROOT / 'bench/dcread.inc'}\n"
+        f".include {ROOT / 'bench/fixture.inc'}\n"
+        ".end\n"
+    )
+    return deck
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        sys.exit(f"dc_768: {missing} not set")
+
+    # ========================================================================
+    # Production trim on the model at this corner
+    # ========================================================================
+
+    try:
+        parameters = blocks.extract(folder / "blocks", header, netlist, blocks.corner_from_environment())
+        result = trim.run_trim(Converter(parameters), np.random.default_rng(1),
+                               vref=parameters.vref, vcm=parameters.vcm)
+    except (OSError, RuntimeError, ValueError) as error:
+        sys.exit(f"dc_768: model: {error}")
+    print(f"# production trim on the model chose TRIM128 = {result.words[0]}, TRIM64 = {result.words[1]}")
+    print(f"trim128 = {result.words[0]}")
+    print(f"trim64 = {result.words[1]}")
+
+    # ========================================================================
+    # Transistors at those words
+    # ========================================================================
+
+    deck = write_deck(folder, header, netlist, result.words)
+    codes = folder / "codes.txt"
+    codes.unlink(missing_ok=True)
+    with open(folder / "dc_768.log", "w") as log:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if run.returncode != 0:
+        sys.exit(f"dc_768: ngspice exited with {run.returncode}, see {folder / 'dc_768.log'}")
+
+    try:
+        inputs, values = dc_post.read_codes(codes)
+        if len(inputs) != 8:
+            raise ValueError(f"{codes}: {len(inputs)} results, 8 expected")
+        dc_order.check_straddles(values, 768)
+        errors = dc_order.order_errors(inputs, values)
+    except (OSError, ValueError) as error:
+        sys.exit(f"dc_768: {error}")
+    print("# transistors, extracted array, at the words above")
+    print("codes " + " ".join(str(code) for code in values))
+    print(f"order_errors = {errors}")
+
+
+if __name__ == "__main__":
+    main()

@@ -15,3 +15,5 @@ The merge costs about 0.25 mV (0.12 LSB), and VCM's source costs nothing measura
 Attempt 1: the merging switch was narrowed from 0.5/1 um to 0.3/0.6 um, the smallest that the array's device row draws. The merge step of the array alone (merge_step) fell from 0.169 to 0.109 LSB at tt, and from 0.196 to 0.128 LSB at fast_hot, but code 768 is still skipped at typ. A narrower switch of 0.2/0.4 um read 0.023 LSB on the schematic, but the row's gate contact is not drawn for it (Gat.b and Gat.e).
 
 The rest is the systematic error of C128 against the smaller capacitors that TRIM128 is there to correct (one step of 0.29 Cu widens code 768 by 0.29 LSB). The production trim is not built yet, so order_768 at typ stays on the pending list.
+
+Attempt 2: the row now runs at the words that the production trim chooses. The dc_768 testbench first runs the blocks and the production trim on the model at its own corner, then steps the transistors through code 768 with TRIM128 and TRIM64 at those words. At typ the model chose (6, 5), and the transistors read 764 764 765 766 767 767 768 769 (`signoff sim signoff/escmerge.toml dc_768 --corner typ`), so order_768 reads 0. The model's ramp testbench prints the widths of codes 255, 256, 767 and 768 at trim code 4 at every corner, which is the untrimmed state that attempt 1 left.
