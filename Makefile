@@ -7,7 +7,7 @@ VENV   := build/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test signoff array layout-rules crossings venv
+.PHONY: all test signoff array layout-rules crossings venv trim-plots
 
 all: cosim layout
 
@@ -63,3 +63,14 @@ crossings: venv cosim layout
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  -j $(CROSSING_JOBS) --out build/crossings > build/crossings.log 2>&1; \
 	  status=$$?; cat build/crossings.log; exit $$status
+
+# ============================================================================
+# Datasheet curves
+# ============================================================================
+
+# From one trim run of a sign-off run; the title names that run on the plots.
+TRIM_RUN   ?= build/signoff/escmerge/spec/trim/slow_cold_sample_1
+TRIM_TITLE ?= model, $(notdir $(TRIM_RUN))
+
+trim-plots: venv
+	$(PYTHON) tools/plot_trim.py $(TRIM_RUN) --title "$(TRIM_TITLE)"

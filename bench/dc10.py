@@ -5,7 +5,6 @@
 """Run the whole converter and the model on the DC-input set at the corner signoff gives."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,48 +16,21 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import dc_post  # noqa: E402
+import dcrun  # noqa: E402
 from model import blocks  # noqa: E402
 from model.converter import Converter  # noqa: E402
 
-ROOT = Path.cwd()
-
-
-def write_deck(folder, header, netlist):
-    top = (ROOT / "circuit/escmerge.spice").read_text().replace("$ROOT", str(ROOT))
-    (folder / "escmerge.spice").write_text(top)
-    deck = folder / "dc10.sp"
-    deck.write_text(
-        "escmerge DC-input set, 10-bit\n"
-        f".include {header}\n"
-        f".include {netlist}\n"
-        f".include {folder / 'escmerge.spice'}\n"
-        ".param tclk=62.5n res8=0\n"
-        ".param trim128=4 trim64=4\n"
-        f".include {ROOT / 'bench/dcinputs.inc'}\n"
-        f".include {ROOT / 'bench/dcsteps.inc'}\n"
-        f".include {ROOT / 'bench/dcread.inc'}\n"
-        f".include {ROOT / 'bench/fixture.inc'}\n"
-        ".end\n"
-    )
-    return deck
-
-
 def main():
+    folder, header, netlist = dcrun.environment("dc10")
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
         vref = float(os.environ["SIGNOFF_VREF"])
     except KeyError as missing:
         sys.exit(f"dc10: {missing} not set")
 
-    deck = write_deck(folder, header, netlist)
-    codes = folder / "codes.txt"
-    codes.unlink(missing_ok=True)
-    with open(folder / "dc10.log", "w") as log:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if run.returncode != 0:
-        sys.exit(f"dc10: ngspice exited with {run.returncode}, see {folder / 'dc10.log'}")
+    deck = dcrun.write_deck(folder, header, netlist, "dc10", "escmerge DC-input set, 10-bit",
+                            [".param tclk=62.5n res8=0", ".param trim128=4 trim64=4",
+                             f".include {dcrun.ROOT / 'bench/dcinputs.inc'}"])
+    codes = dcrun.run_deck(folder, deck, "dc10")
 
     try:
         inputs, values = dc_post.read_codes(codes)

@@ -5,7 +5,6 @@
 """Trim the model at the corner signoff gives, then step the transistors through code 768 at those words."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,10 +17,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import dc_order  # noqa: E402
 import dc_post  # noqa: E402
+import dcrun  # noqa: E402
 from model import blocks, trim  # noqa: E402
 from model.converter import Converter  # noqa: E402
-
-ROOT = Path.cwd()
 
 # On the extracted array the full scale is 0.963 to 0.968 V over the corners, so
 # the 767/768 transition lies near +0.482 V. The second comparison tests this
@@ -30,33 +28,8 @@ FIRST = 0.4776
 STEP = 1.4e-3
 
 
-def write_deck(folder, header, netlist, words):
-    top = (ROOT / "circuit/escmerge.spice").read_text().replace("$ROOT", str(ROOT))
-    (folder / "escmerge.spice").write_text(top)
-    deck = folder / "dc_768.sp"
-    deck.write_text(
-        "escmerge fine DC steps through codes 767/768\n"
-        f".include {header}\n"
-        f".include {netlist}\n"
-        f".include {folder / 'escmerge.spice'}\n"
-        ".param tclk=62.5n res8=0\n"
-        f".param trim128={words[0]} trim64={words[1]}\n"
-        f".param vstep={STEP} vfirst={FIRST}\n"
-        f".include {ROOT / 'bench/dcsteps.inc'}\n"
-        f".include {ROOT / 'bench/dcread.inc'}\n"
-        f".include {ROOT / 'bench/fixture.inc'}\n"
-        ".end\n"
-    )
-    return deck
-
-
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        sys.exit(f"dc_768: {missing} not set")
+    folder, header, netlist = dcrun.environment("dc_768")
 
     # ========================================================================
     # Production trim on the model at this corner
@@ -76,13 +49,11 @@ def main():
     # Transistors at those words
     # ========================================================================
 
-    deck = write_deck(folder, header, netlist, result.words)
-    codes = folder / "codes.txt"
-    codes.unlink(missing_ok=True)
-    with open(folder / "dc_768.log", "w") as log:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if run.returncode != 0:
-        sys.exit(f"dc_768: ngspice exited with {run.returncode}, see {folder / 'dc_768.log'}")
+    deck = dcrun.write_deck(folder, header, netlist, "dc_768", "escmerge fine DC steps through codes 767/768",
+                            [".param tclk=62.5n res8=0",
+                             f".param trim128={result.words[0]} trim64={result.words[1]}",
+                             f".param vstep={STEP} vfirst={FIRST}"])
+    codes = dcrun.run_deck(folder, deck, "dc_768")
 
     try:
         inputs, values = dc_post.read_codes(codes)

@@ -13,7 +13,9 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import dcrun  # noqa: E402
 from model import blocks, orders, trim  # noqa: E402
 from model.converter import Array, Converter  # noqa: E402
 
@@ -21,12 +23,7 @@ LETTER_RAMP = 1 << 18
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        sys.exit(f"ramp: {missing} not set")
+    folder, header, netlist = dcrun.environment("ramp")
 
     try:
         parameters = blocks.extract(folder / "blocks", header, netlist, blocks.corner_from_environment())

@@ -14,19 +14,16 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import dcrun  # noqa: E402
 from model import blocks, trim  # noqa: E402
 from model.converter import Converter  # noqa: E402
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-    except KeyError as missing:
-        sys.exit(f"trim: {missing} not set")
+    folder, header, netlist = dcrun.environment("trim")
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
 
     try:
         parameters = blocks.extract(folder / "blocks", header, netlist, blocks.corner_from_environment())

@@ -75,8 +75,9 @@ The table below holds the findings of the first review.
      - Short block runs per trim sample; faults on short benches.
      - CI logs the elapsed time of each testbench run and the CPU time of its
        ngspice runs. At reltol 1e-4 convert, dc10_2msps and power run over
-       their budgets, and a trim sample takes about 20 s, though the whole CI
-       stays within 30 minutes on 8 cores.
+       their budgets, and the ngspice runs of a trim sample take 17 to 32 s
+       of CPU against 20 s with the model, though the whole CI took 20.6
+       minutes on 8 cores.
    * - R8
      - A PMOS pair with a saturated tail does not fit under 1.08 V at 0.5 V
        common mode at slow_cold.
@@ -256,8 +257,9 @@ the project's own finding on the preamplifier's load.
        whole-converter testbench runs at the sign-off setting of 1e-4. The
        plate driver went from 23 to 15 devices to win back part of the time.
      - ``order_mid`` (``dc_mid``, 0.6 LSB steps through mid-scale) and
-       ``order_768`` (``dc_768``, 0.7 LSB steps through codes 767/768) at every
-       corner.
+       ``order_768`` (``dc_768``, 0.7 LSB steps through codes 767/768 at the
+       words that the model's production trim chooses at that corner) at
+       every corner.
    * - R29
      - At fast_hot each off 10/0.5 um VCM switch leaked 0.3 uA, VCM sagged
        2.8 mV after step 2 and code 767 never occurred.
