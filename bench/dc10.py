@@ -47,8 +47,9 @@ def main():
 
     try:
         parameters = blocks.extract(folder / "blocks", header, netlist, blocks.corner_from_environment())
+        converter = Converter(parameters)
         vdiff = np.array(inputs)
-        model = Converter(parameters).convert(parameters.vcm + vdiff / 2, parameters.vcm - vdiff / 2)
+        model = converter.convert(parameters.vcm + vdiff / 2, parameters.vcm - vdiff / 2)
     except (OSError, RuntimeError, ValueError) as error:
         sys.exit(f"dc10: model: {error}")
 
@@ -56,8 +57,8 @@ def main():
     # agreement is not read as closer than it is
     lsb = 2 * parameters.vref / 1024
     offsets = np.arange(-96, 97) / 64 * lsb
-    local = Converter(parameters).convert(parameters.vcm + (vdiff[:, None] + offsets) / 2,
-                                          parameters.vcm - (vdiff[:, None] + offsets) / 2)
+    local = converter.convert(parameters.vcm + (vdiff[:, None] + offsets) / 2,
+                              parameters.vcm - (vdiff[:, None] + offsets) / 2)
     steps = np.diff(local, axis=1) != 0
     middle = offsets[:-1] + np.diff(offsets) / 2
     margins = [np.min(np.abs(middle[row])) / lsb if row.any() else np.inf for row in steps]

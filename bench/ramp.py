@@ -65,7 +65,7 @@ def main():
 
     array = Array(parameters.p, 4, 4)
     unit = array.plates.sum() / orders.UNITS
-    cp_units = (array.total + array.slope() - array.plates.sum()) / unit
+    cp_units = (array.total + array.slope - array.plates.sum()) / unit
     print(f"cp_ff = {cp_units * unit * 1e15:.2f}")
     print(f"alpha = {orders.UNITS / (orders.UNITS + cp_units):.5f}")
 

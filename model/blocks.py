@@ -430,7 +430,7 @@ def charge_figures(folder, corner):
     # devices, which moved whole code groups. The preamp's mismatch is carried
     # by the offset.
     mean = 0.5 * (qp + qn)
-    return dict(grid=grid, p=mean, n=mean.copy(), leak_p=leaks[0], leak_n=leaks[1])
+    return dict(grid=grid, p=mean, n=mean.copy())
 
 
 # ============================================================================

@@ -28,7 +28,6 @@ SOURCE_RESISTANCE = 1e3
 GROUND, MID, TOP = 0, 1, 2
 
 # fixed-point passes on Qx
-
 PASSES = 2
 
 
@@ -89,19 +88,18 @@ class Array:
         self.sub = self.sub_plates.sum() + self.fixed_sub
         self.total = self.plates.sum() + self.fixed_main + self.fixed_sub
 
+        # small-signal capacitance of Qx at the middle of its grid
+        grid = side.grid
+        middle = len(grid) // 2
+        self.slope = float((side.qx[middle + 1, middle] - side.qx[middle - 1, middle])
+                           / (grid[middle + 1] - grid[middle - 1]))
+
     def qx(self, v, other):
         return interp2(self.side.grid, self.side.grid, self.side.qx, v, other)
 
-    def slope(self):
-        """Small-signal capacitance of Qx at the middle of its grid."""
-        grid = self.side.grid
-        middle = len(grid) // 2
-        return float((self.side.qx[middle + 1, middle] - self.side.qx[middle - 1, middle])
-                     / (grid[middle + 1] - grid[middle - 1]))
-
     def time_constant(self, vin):
         ron = np.interp(vin, self.side.ron_grid, self.side.ron)
-        return (SOURCE_RESISTANCE + ron) * (self.total + self.slope())
+        return (SOURCE_RESISTANCE + ron) * (self.total + self.slope)
 
     def open_charge(self, vin):
         return np.interp(vin, self.side.open_grid, self.side.open_charge)
@@ -152,17 +150,17 @@ class Converter:
             main, sub = charges[side]
             if merged:
                 drive.append(main + sub + self._plate_charge(array.plates, states[side], sag))
-                linear.append(array.total + array.slope())
+                linear.append(array.total + array.slope)
             else:
                 share = array.coupling / (array.sub + array.coupling)
                 drive.append(main + self._plate_charge(array.main_plates, states[side], sag)
                              + share * (sub + self._plate_charge(array.sub_plates, states[side], sag)))
-                linear.append(array.main + array.coupling * (1 - share) + array.slope())
+                linear.append(array.main + array.coupling * (1 - share) + array.slope)
 
         voltage = list(guess)
         for _ in range(PASSES):
-            new_p = (drive[0] - arrays[0].qx(voltage[0], voltage[1]) + arrays[0].slope() * voltage[0]) / linear[0]
-            new_n = (drive[1] - arrays[1].qx(voltage[1], voltage[0]) + arrays[1].slope() * voltage[1]) / linear[1]
+            new_p = (drive[0] - arrays[0].qx(voltage[0], voltage[1]) + arrays[0].slope * voltage[0]) / linear[0]
+            new_n = (drive[1] - arrays[1].qx(voltage[1], voltage[0]) + arrays[1].slope * voltage[1]) / linear[1]
             voltage = [new_p, new_n]
         return voltage
 
@@ -279,12 +277,3 @@ class Converter:
         if res8:
             code = code >> 2
         return code.reshape(vinp.shape)
-
-    # ------------------------------------------------------------------------
-    # Figures
-    # ------------------------------------------------------------------------
-
-    def alpha(self, trim128=4, trim64=4):
-        """Ratio of the moving capacitance to the whole node, side P."""
-        array = Array(self.parameters.p, trim128, trim64)
-        return array.plates.sum() / (array.total + array.slope())
