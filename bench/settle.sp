@@ -20,7 +20,6 @@ VREFS vrefs 0 {vref}
 RREF  vrefs vref 100
 VCMS  vcms  0 {vcm}
 RCM   vcms  vcm 1k
-XDCM  vcm 0 cap_cmim w=44u l=44u                 $ on-chip VCM decoupling of the top level
 
 * Plate controls as the logic's output bridges drive them
 VHI  hi  0 {vdd}
@@ -32,24 +31,24 @@ VSTEP4 step4 0 pulse(0 {vdd} {tmove4} 200p 200p 10u 20u)
 XDP128 lo    step2s3 bp128 vref vcm vdd 0 plate_driver wcm=8u
 XDP64  lo    step2   bp64  vref vcm vdd 0 plate_driver wcm=4u
 XDP32  lo    step2   bp32  vref vcm vdd 0 plate_driver wcm=2u
-XDP16  lo    step2   bp16  vref vcm vdd 0 plate_driver wcm=1u
-XDP8   lo    step2   bp8   vref vcm vdd 0 plate_driver wcm=0.5u
-XDP4   lo    step2   bp4   vref vcm vdd 0 plate_driver wcm=0.3u
-XDP2   lo    step2   bp2   vref vcm vdd 0 plate_driver wcm=0.3u
-XDPD1  lo    step2   bpd1  vref vcm vdd 0 plate_driver wcm=0.3u
-XDPD0  lo    step2   bpd0  vref vcm vdd 0 plate_driver wcm=0.3u
+XDP16  lo    step2   bp16  vref vcm vdd 0 plate_driver wcm=2u
+XDP8   lo    step2   bp8   vref vcm vdd 0 plate_driver wcm=2u
+XDP4   lo    step2   bp4   vref vcm vdd 0 plate_driver wcm=2u
+XDP2   lo    step2   bp2   vref vcm vdd 0 plate_driver wcm=2u
+XDPD1  lo    step2   bpd1  vref vcm vdd 0 plate_driver wcm=2u
+XDPD0  lo    step2   bpd0  vref vcm vdd 0 plate_driver wcm=2u
 VS23 step2s3 0 pwl(0 0 {tmove2} 0 {tmove2+200p} {vdd} {tmove3} {vdd} {tmove3+200p} 0)
 
 * N side is L: C64 to VREF at step 4
 XDN128 lo    lo    bn128 vref vcm vdd 0 plate_driver wcm=8u
 XDN64  step4 lo    bn64  vref vcm vdd 0 plate_driver wcm=4u
 XDN32  lo    lo    bn32  vref vcm vdd 0 plate_driver wcm=2u
-XDN16  lo    lo    bn16  vref vcm vdd 0 plate_driver wcm=1u
-XDN8   lo    lo    bn8   vref vcm vdd 0 plate_driver wcm=0.5u
-XDN4   lo    lo    bn4   vref vcm vdd 0 plate_driver wcm=0.3u
-XDN2   lo    lo    bn2   vref vcm vdd 0 plate_driver wcm=0.3u
-XDND1  lo    lo    bnd1  vref vcm vdd 0 plate_driver wcm=0.3u
-XDND0  lo    lo    bnd0  vref vcm vdd 0 plate_driver wcm=0.3u
+XDN16  lo    lo    bn16  vref vcm vdd 0 plate_driver wcm=2u
+XDN8   lo    lo    bn8   vref vcm vdd 0 plate_driver wcm=2u
+XDN4   lo    lo    bn4   vref vcm vdd 0 plate_driver wcm=2u
+XDN2   lo    lo    bn2   vref vcm vdd 0 plate_driver wcm=2u
+XDND1  lo    lo    bnd1  vref vcm vdd 0 plate_driver wcm=2u
+XDND0  lo    lo    bnd0  vref vcm vdd 0 plate_driver wcm=2u
 
 * Arrays, merged, trim code 4
 XAP topp bp128 bp64 bp32 bp16 bp8 bp4 bp2 bpd1 bpd0 hi lo lo hi lo lo hi vdd 0 cap_array
@@ -79,6 +78,9 @@ foreach step 2 3 4
   let tlatch = tmoves[k] + tedge_c
   meas tran edge_p$step find v(topp) at=$&tlatch
   meas tran edge_n$step find v(topn) at=$&tlatch
+  let tstart = tmoves[k] - 1n
+  meas tran before_p$step find v(topp) at=$&tstart
+  meas tran before_n$step find v(topn) at=$&tstart
   let k = k + 1
 end
 let tlatch = tmove3_c + tedge_c
@@ -90,6 +92,7 @@ meas tran vcm4 find v(vcm) at=$&tlatch
 alter rcm = 1m
 tran 1n 1600n
 let residue = 0
+let fraction = 0
 let k = 0
 foreach step 2 3 4
   let tsettled = tmoves[k] + tedge_c + twait_c
@@ -97,9 +100,14 @@ foreach step 2 3 4
   meas tran settled_n find v(topn) at=$&tsettled
   let edge = tran1.edge_p$step - tran1.edge_n$step
   let step_lsb = abs(edge - (settled_p - settled_n))/lsb_c
-  echo "step $step residue $&step_lsb LSB"
+  let before = tran1.before_p$step - tran1.before_n$step
+  let step_fraction = abs(edge - (settled_p - settled_n))/abs(settled_p - settled_n - before)
+  echo "step $step residue $&step_lsb LSB, $&step_fraction of the move"
   if step_lsb > residue
     let residue = step_lsb
+  end
+  if step_fraction > fraction
+    let fraction = step_fraction
   end
   let k = k + 1
 end
@@ -107,6 +115,7 @@ end
 let vcm_dev_c128 = (tran1.vcm3 - vcm_c)*1000
 let vcm_dev_c64 = (tran1.vcm4 - vcm_c)*1000
 echo "residue_lsb = $&residue"
+echo "residue_fraction = $&fraction"
 echo "vcm_dev_c128_mv = $&vcm_dev_c128"
 echo "vcm_dev_c64_mv = $&vcm_dev_c64"
 .endc

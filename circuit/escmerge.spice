@@ -27,29 +27,29 @@ XARN TOPN BN128 BN64 BN32 BN16 BN8 BN4 BN2 BND1 BND0 MERGE
 * ----------------------------------------------------------------------------
 * Plate drivers
 * ----------------------------------------------------------------------------
-* The VCM switch width follows the capacitor (8 um for C128), so every plate
-* settles near 1 ns and an off switch leaks no more than its share. 0.3 um is
-* the floor for C4 and the sub-DAC.
+* The VCM switch width follows the capacitor down to a 2 um floor. Narrower
+* switches sit near threshold at slow_cold with 9 to 16 mV of threshold mismatch,
+* and their plates then settled tenfold slower on some mismatch draws.
 
 XDP128 PU0 PD0 BP128 VREF VCM VDD VSS plate_driver wcm=8u
 XDP64  PU1 PD1 BP64  VREF VCM VDD VSS plate_driver wcm=4u
 XDP32  PU2 PD2 BP32  VREF VCM VDD VSS plate_driver wcm=2u
-XDP16  PU3 PD3 BP16  VREF VCM VDD VSS plate_driver wcm=1u
-XDP8   PU4 PD4 BP8   VREF VCM VDD VSS plate_driver wcm=0.5u
-XDP4   PU5 PD5 BP4   VREF VCM VDD VSS plate_driver wcm=0.3u
-XDP2   PU6 PD6 BP2   VREF VCM VDD VSS plate_driver wcm=0.3u
-XDPD1  PU7 PD7 BPD1  VREF VCM VDD VSS plate_driver wcm=0.3u
-XDPD0  PU8 PD8 BPD0  VREF VCM VDD VSS plate_driver wcm=0.3u
+XDP16  PU3 PD3 BP16  VREF VCM VDD VSS plate_driver wcm=2u
+XDP8   PU4 PD4 BP8   VREF VCM VDD VSS plate_driver wcm=2u
+XDP4   PU5 PD5 BP4   VREF VCM VDD VSS plate_driver wcm=2u
+XDP2   PU6 PD6 BP2   VREF VCM VDD VSS plate_driver wcm=2u
+XDPD1  PU7 PD7 BPD1  VREF VCM VDD VSS plate_driver wcm=2u
+XDPD0  PU8 PD8 BPD0  VREF VCM VDD VSS plate_driver wcm=2u
 
 XDN128 NU0 ND0 BN128 VREF VCM VDD VSS plate_driver wcm=8u
 XDN64  NU1 ND1 BN64  VREF VCM VDD VSS plate_driver wcm=4u
 XDN32  NU2 ND2 BN32  VREF VCM VDD VSS plate_driver wcm=2u
-XDN16  NU3 ND3 BN16  VREF VCM VDD VSS plate_driver wcm=1u
-XDN8   NU4 ND4 BN8   VREF VCM VDD VSS plate_driver wcm=0.5u
-XDN4   NU5 ND5 BN4   VREF VCM VDD VSS plate_driver wcm=0.3u
-XDN2   NU6 ND6 BN2   VREF VCM VDD VSS plate_driver wcm=0.3u
-XDND1  NU7 ND7 BND1  VREF VCM VDD VSS plate_driver wcm=0.3u
-XDND0  NU8 ND8 BND0  VREF VCM VDD VSS plate_driver wcm=0.3u
+XDN16  NU3 ND3 BN16  VREF VCM VDD VSS plate_driver wcm=2u
+XDN8   NU4 ND4 BN8   VREF VCM VDD VSS plate_driver wcm=2u
+XDN4   NU5 ND5 BN4   VREF VCM VDD VSS plate_driver wcm=2u
+XDN2   NU6 ND6 BN2   VREF VCM VDD VSS plate_driver wcm=2u
+XDND1  NU7 ND7 BND1  VREF VCM VDD VSS plate_driver wcm=2u
+XDND0  NU8 ND8 BND0  VREF VCM VDD VSS plate_driver wcm=2u
 
 * ----------------------------------------------------------------------------
 * Comparator
@@ -57,10 +57,6 @@ XDND0  NU8 ND8 BND0  VREF VCM VDD VSS plate_driver wcm=0.3u
 
 XPRE TOPP TOPN PREP PREN VDD VSS preamp
 XLAT PREP PREN CLK CMPP CMPN VDD VSS latch
-
-* VCM decoupling
-* Kept at 3 pF because a larger capacitor behind the 1 kohm source recovers too slowly between moves.
-XDCM VCM VSS cap_cmim w=44u l=44u                   $ 2.95 pF
 
 * Top-node routing, estimated
 XWTP TOPP VSS cparasitic c=3f

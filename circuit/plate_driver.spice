@@ -37,7 +37,7 @@ XSREF PLATE GREF VREF VDD sg13_lv_pmos w=4u  l=0.13u  $ 730 ohm at slow_cold
 XSGND PLATE GGND VSS  VSS sg13_lv_nmos w=2u  l=0.13u  $ 430 ohm at slow_cold
 * An off VCM switch with its plate at ground leaks from VCM, 11 nA/um for 8/0.2 um at
 * fast_hot, and every plate of the H side sits at ground after step 2. L = 0.2 um gives the
-* least leakage for a given on-resistance at slow_cold, and wcm keeps each plate near 1 ns.
+* least leakage for a given on-resistance at slow_cold. wcm follows the capacitor down to 2 um.
 XSCM  PLATE GCM  VCM  VSS sg13_lv_nmos w={wcm} l=0.2u  $ 1.05 kohm at slow_cold for 8 um
 
 * Wire loads
