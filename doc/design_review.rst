@@ -88,16 +88,21 @@ The table below holds the findings of the first review.
    * - R9
      - A minimum-length gate cannot pass VCM at slow_cold.
      - serious
-     - VCM switch of 10 um at 0.5 um length, the length of lowest threshold.
+     - VCM switches 0.2 um long, with a width for each capacitor from 8 um
+       for C128 down to a floor of 2 um (first 10 um at 0.5 um for every
+       plate, then 8 um down to 0.3 um after R29, then the floor after R36).
      - ``convert`` prints the settled error of C128's bottom plate at every
-       corner; ``settle_residue``.
+       corner; ``settle_residue``, and ``settle_residue_mismatch`` and
+       ``settle_fraction`` with ten mismatch samples at slow_cold.
    * - R10
      - Large VCM decoupling recovers too slowly; three 3 ns poles overrun
        the half period.
      - serious
-     - VCM carries 3 pF on chip; poles of 2.5 ns.
-     - ``convert`` prints the VCM deviation at every latch edge at every
-       corner; ``settle_residue``.
+     - VCM carries no on-chip decoupling. The 3 pF first placed there was
+       removed after R36, because its pole behind the 1 kohm source still
+       left about 4e-4 of each move at the latch edge at slow_cold.
+     - ``vcm_deviation`` (``convert``, every latch edge, every corner);
+       ``settle_residue`` and ``settle_fraction``.
    * - R11
      - Gate to bulk of a bootstrap exceeds the supply, and an uncascoded
        pull-down sees 2.32 V.
@@ -266,7 +271,7 @@ the project's own finding on the preamplifier's load.
      - serious
      - VCM switches 0.2 um long with a width for each capacitor (8 um for C128
        down to 0.3 um), so the leaking width of a side fell from 90 um to
-       16.7 um. The settle testbench takes its reference from a run with VCM
+       16.7 um. The 2 um floor of R36 raised it to 26 um. The settle testbench takes its reference from a run with VCM
        held at its source.
      - ``vcm_deviation`` (0.5 mV at every latch edge, every corner),
        ``order_768`` and ``settle_residue``. The model's VCM-sag term takes
@@ -279,7 +284,7 @@ the project's own finding on the preamplifier's load.
        decision 1, merges before comparison 3 and changes no code. A redundant
        step that would let it stay split longer is later work. The merging
        switch was narrowed to 0.3/0.6 um to cut the charge it injects at the
-       merge.
+       merge, and its NMOS was widened again to 0.9 um after R36 for settling.
      - ``merge_step`` on the extracted array in the array's own configuration.
        The planted fault with the merging switch's gates swapped is not built;
        the circuit fault that stands is ``preamp_load_swapped``.

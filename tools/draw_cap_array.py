@@ -392,29 +392,51 @@ def site_stack(site, net_line):
 site_stack(sub_site, SUB_LINE)
 site_stack(top_site, TOP_LINE)
 
-# Twice the narrowest drawn width: at slow_cold the on-resistance near mid-rail
-# of the narrow pair left an 8 ns tail in every move after the merge.
-MERGE_NMOS_W = 0.6
-MERGE_PMOS_W = 1.2
+# The NMOS carries the top plate near mid-rail after step 2, where the PMOS is
+# nearly off at slow_cold. A 0.3 um NMOS left an 8 ns tail in every move after
+# the merge, and 0.6 um still left 3e-4 of a move on one draw in thirty.
+MERGE_NMOS_W = 0.9
+MERGE_PMOS_W = 0.6
 
 nmos_x = sub_site[0] + 2.2
 tap_x = nmos_x - 1.6
 pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, tap_x, SWITCH_Y)
 n_drain, n_gate, n_source = device("nmos", MERGE_NMOS_W, 0.13, nmos_x, SWITCH_Y)
-ntap_x = nmos_x + 2.6
+ntap_x = nmos_x + 3.6
 pcell("ntap1", {"w": "1u", "l": "1u"}, ntap_x, SWITCH_Y)
 pmos_x = ntap_x + 1.8
 p_drain, p_gate, p_source = device("pmos", MERGE_PMOS_W, 0.13, pmos_x, SWITCH_Y)
-well_top = SWITCH_Y + max(1.31, MERGE_PMOS_W + 0.31)
-box("NWell", ntap_x - 0.6, SWITCH_Y - 0.31, pmos_x + 1.12, well_top)
-box("pSD", pmos_x - 0.18, SWITCH_Y - 0.30, pmos_x + 0.99, well_top - 0.01)
 
-# drains on the sub-DAC line, sources on the top-plate line
-for x, line in ((n_drain, SUB_LINE), (p_drain, SUB_LINE), (n_source, TOP_LINE), (p_source, TOP_LINE)):
+# Charge dummies
+# A dummy of each device's size sits on the top plate with both diffusions,
+# gated by the opposite phase, so it gives back the channel charge that the
+# switch draws when it closes. merge_step fell from 0.23 to 0.10 LSB.
+dummy_n_x = nmos_x + 1.1
+dummy_p_x = pmos_x + 1.1
+dummy_n = device("nmos", MERGE_NMOS_W, 0.13, dummy_n_x, SWITCH_Y)
+dummy_p = device("pmos", MERGE_PMOS_W, 0.13, dummy_p_x, SWITCH_Y)
+
+well_top = SWITCH_Y + max(1.31, MERGE_PMOS_W + 0.31)
+box("NWell", ntap_x - 0.6, SWITCH_Y - 0.31, dummy_p_x + 1.12, well_top)
+box("pSD", pmos_x - 0.18, SWITCH_Y - 0.30, dummy_p_x + 0.99, well_top - 0.01)
+
+# drains on the sub-DAC line, sources and dummies on the top-plate line
+contacts = [(n_drain, SUB_LINE), (p_drain, SUB_LINE), (n_source, TOP_LINE), (p_source, TOP_LINE)]
+contacts += [(x, TOP_LINE) for x in (dummy_n[0], dummy_n[2], dummy_p[0], dummy_p[2])]
+for x, line in contacts:
     box("Metal1", x - 0.13, SWITCH_Y + 0.1, x + 0.13, line + 0.15)
     square("Via1", x, line, 0.19)
 box("Metal2", sub_site[0] - 0.12, SUB_LINE - 0.12, p_drain + 0.2, SUB_LINE + 0.12)
 box("Metal2", n_source - 0.2, TOP_LINE - 0.12, top_site[0] + 0.12, TOP_LINE + 0.12)
+
+# dummy gates join the opposite switch gate on Metal2 below the row
+for dummy_gate, switch_gate, link_y in ((dummy_p[1], n_gate, SWITCH_Y - 1.2),
+                                        (dummy_n[1], p_gate, SWITCH_Y - 1.8)):
+    box("Metal3", dummy_gate - 0.14, link_y - 0.2, dummy_gate + 0.14, SWITCH_Y - 0.52)
+    for x in (dummy_gate, switch_gate):
+        square("Via2", x, link_y, 0.19)
+    box("Metal2", min(dummy_gate, switch_gate) - 0.2, link_y - 0.12,
+        max(dummy_gate, switch_gate) + 0.2, link_y + 0.12)
 
 # taps and gates reach the device row on Metal3
 for x in (tap_x + 0.39, ntap_x + 0.5):

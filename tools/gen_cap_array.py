@@ -42,11 +42,17 @@ XMBN MERGEBUF MERGEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives one small gate
 XMBP MERGEBUF MERGEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * Merging switch
-* Twice the narrowest drawn width. The narrow pair's on-resistance near mid-rail
-* at slow_cold left an 8 ns tail in every move after the merge, and the wider
-* pair still keeps its channel charge within the merge_step limit.
-XMMN SUB MERGEBUF TOP VSS sg13_lv_nmos w=0.6u l=0.13u
-XMMP SUB MERGEB   TOP VDD sg13_lv_pmos w=1.2u l=0.13u $ passes the top plate near 1.0 V
+* The NMOS carries the top plate near mid-rail after step 2, where the PMOS is
+* nearly off at slow_cold, so it is the wider device. Every extra width of
+* either device adds channel charge at the merge.
+XMMN SUB MERGEBUF TOP VSS sg13_lv_nmos w=0.9u l=0.13u $ settles the merged sub-DAC in 31 ns at slow_cold
+XMMP SUB MERGEB   TOP VDD sg13_lv_pmos w=0.6u l=0.13u $ passes the top plate near 1.0 V
+
+* Charge dummies
+* Each returns the channel charge of its switch device at the merge, so the
+* top-plate step halves.
+XMDN TOP MERGEB   TOP VSS sg13_lv_nmos w=0.9u l=0.13u
+XMDP TOP MERGEBUF TOP VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * Trim banks
 * C128 and C64 are drawn one unit short, so trim code 4 makes them whole.
