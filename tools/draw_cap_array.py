@@ -392,16 +392,22 @@ def site_stack(site, net_line):
 site_stack(sub_site, SUB_LINE)
 site_stack(top_site, TOP_LINE)
 
+# Twice the narrowest drawn width: at slow_cold the on-resistance near mid-rail
+# of the narrow pair left an 8 ns tail in every move after the merge.
+MERGE_NMOS_W = 0.6
+MERGE_PMOS_W = 1.2
+
 nmos_x = sub_site[0] + 2.2
 tap_x = nmos_x - 1.6
 pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, tap_x, SWITCH_Y)
-n_drain, n_gate, n_source = device("nmos", 0.3, 0.13, nmos_x, SWITCH_Y)
+n_drain, n_gate, n_source = device("nmos", MERGE_NMOS_W, 0.13, nmos_x, SWITCH_Y)
 ntap_x = nmos_x + 2.6
 pcell("ntap1", {"w": "1u", "l": "1u"}, ntap_x, SWITCH_Y)
 pmos_x = ntap_x + 1.8
-p_drain, p_gate, p_source = device("pmos", 0.6, 0.13, pmos_x, SWITCH_Y)
-box("NWell", ntap_x - 0.6, SWITCH_Y - 0.31, pmos_x + 1.12, SWITCH_Y + 1.31)
-box("pSD", pmos_x - 0.18, SWITCH_Y - 0.30, pmos_x + 0.99, SWITCH_Y + 1.30)
+p_drain, p_gate, p_source = device("pmos", MERGE_PMOS_W, 0.13, pmos_x, SWITCH_Y)
+well_top = SWITCH_Y + max(1.31, MERGE_PMOS_W + 0.31)
+box("NWell", ntap_x - 0.6, SWITCH_Y - 0.31, pmos_x + 1.12, well_top)
+box("pSD", pmos_x - 0.18, SWITCH_Y - 0.30, pmos_x + 0.99, well_top - 0.01)
 
 # drains on the sub-DAC line, sources on the top-plate line
 for x, line in ((n_drain, SUB_LINE), (p_drain, SUB_LINE), (n_source, TOP_LINE), (p_source, TOP_LINE)):

@@ -42,10 +42,11 @@ XMBN MERGEBUF MERGEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives one small gate
 XMBP MERGEBUF MERGEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * Merging switch
-* Narrow devices inject the least channel charge into the top plate when the
-* sub-DAC merges after comparison 2.
-XMMN SUB MERGEBUF TOP VSS sg13_lv_nmos w=0.3u l=0.13u $ least charge that the row draws; 0.2 ns on 32 fF
-XMMP SUB MERGEB   TOP VDD sg13_lv_pmos w=0.6u l=0.13u $ passes the top plate near 1.0 V
+* Twice the narrowest drawn width. The narrow pair's on-resistance near mid-rail
+* at slow_cold left an 8 ns tail in every move after the merge, and the wider
+* pair still keeps its channel charge within the merge_step limit.
+XMMN SUB MERGEBUF TOP VSS sg13_lv_nmos w=0.6u l=0.13u
+XMMP SUB MERGEB   TOP VDD sg13_lv_pmos w=1.2u l=0.13u $ passes the top plate near 1.0 V
 
 * Trim banks
 * C128 and C64 are drawn one unit short, so trim code 4 makes them whole.
