@@ -93,8 +93,21 @@ UNITS = {"B128": 127, "B64": 63, "B32": 32, "B16": 16, "B8": 8, "B4": 4}
 
 # Row pairs (row, CORE - 1 - row) from the outside in. Whole rows keep each
 # Metal4 track under its own plates, so the bottom plates barely couple.
-ROW_PAIRS = ["B128", "B64", "B128", "MIXED", "B128", "MIXED_ODD", "B32", "CENTRE"]
-CENTRE_ROW = ["B16"] * 4 + ["B8"] * 2 + ["VIA", "BD1", "B2", "B4"] + ["B8"] * 2 + ["B16"] * 4
+# C32 to C4 sit away from the via sites and the sub-DAC island, because every
+# unit and track beside them gains wiring capacitance to the top plate. C128
+# and C64 take those places, where the trim absorbs the extra.
+ROW_PAIRS = ["B128", "B64", "B128", "SMALL", "B32", "MIXED_ODD", "B128", "CENTRE"]
+SMALL_ROW = ["B16"] * 8 + ["B8"] * 4 + ["B4", "B128", "B64", "B64"]
+CENTRE_ROW = ["B64"] * 6 + ["VIA", "BD1", "B2"] + ["B128"] * 7
+
+# Track order in the middle rows, lowest first. Row 7 passes the sub-DAC's via
+# site, so its lowest track, beside the via stack, belongs to C128, and the
+# sub-DAC units of row 7 are fed from the lowest tracks of row 8, which pass
+# no via site, through a Metal4 jog down their own column.
+TRACK_ORDER = {7: ["B128", "B64"], 8: ["BD1", "B2", "BD0", "B128", "B64"]}
+TRACK_PITCH = {7: 2.4}
+JOGS = {(7, 7): "BD1", (7, 8): "B2"}
+JOG_LAND = 1.0
 
 
 def placement():
@@ -114,8 +127,8 @@ def placement():
 
     for row, kind in enumerate(ROW_PAIRS):
         for col in range(CORE):
-            if kind == "MIXED":
-                pair((row, col), "B128" if col < 8 else "B64")
+            if kind == "SMALL":
+                pair((row, col), SMALL_ROW[col])
             elif kind == "MIXED_ODD":
                 if col == 7:
                     pair((row, col), "B128", "B64")
@@ -167,17 +180,27 @@ box("TopMetal1", centre(0, 7)[0] - STRIPE / 2, centre(7, 0)[1] - STRIPE / 2,
 # track position free for the via sites.
 BUS_PITCH = 1.4
 bus_x = {net: X0 - 4.2 - (len(BOTTOM) - 1 - index) * BUS_PITCH for index, net in enumerate(BOTTOM)}
+track_at = {}
 for row in range(CORE):
     row_y = centre(row, 0)[1]
-    nets = [net for net in BOTTOM if any(SITE[(row, col)] == net for col in range(CORE))]
-    pitch = min(1.2, 2.4 / max(len(nets) - 1, 1))
+    own = {net: [col for col in range(CORE) if SITE[(row, col)] == net and (row, col) not in JOGS]
+           for net in BOTTOM}
+    jogs = {net: [col for (jog_row, col), jog_net in JOGS.items() if jog_row == row - 1 and jog_net == net]
+            for net in BOTTOM}
+    nets = [net for net in TRACK_ORDER.get(row, BOTTOM) if own[net] or jogs[net]]
+    pitch = TRACK_PITCH.get(row, min(1.2, 2.4 / max(len(nets) - 1, 1)))
     shift = 0.35 if row in (7, 8) else 0.0
     for slot, net in enumerate(nets):
-        cols = [col for col in range(CORE) if SITE[(row, col)] == net]
         track_y = row_y + shift + (slot - (len(nets) - 1) / 2) * pitch
-        box("Metal4", bus_x[net] - 0.2, track_y - 0.1, centre(row, max(cols))[0] + 0.2, track_y + 0.1)
-        for col in cols:
+        track_at[row, net] = track_y
+        box("Metal4", bus_x[net] - 0.2, track_y - 0.1,
+            centre(row, max(own[net] + jogs[net]))[0] + 0.2, track_y + 0.1)
+        for col in own[net]:
             square("Via4", centre(row, col)[0], track_y, 0.19)
+        for col in jogs[net]:
+            x, land = centre(row - 1, col)[0], centre(row - 1, col)[1] + JOG_LAND
+            box("Metal4", x - 0.1, land - 0.2, x + 0.1, track_y + 0.1)
+            square("Via4", x, land, 0.19)
         square("Via3", bus_x[net], track_y, 0.19)
 
 # ============================================================================
@@ -391,6 +414,17 @@ def site_stack(site, net_line):
 
 site_stack(sub_site, SUB_LINE)
 site_stack(top_site, TOP_LINE)
+
+# A plate on each via site, notched round the stack, keeps the units beside it
+# in the same surroundings as every other unit. Each is tied to the track of a
+# large capacitor that passes under it, which the trim absorbs.
+SITE_PLATE = {(7, 6): "B128", (8, 9): "B64"}
+for (row, col), net in SITE_PLATE.items():
+    x, y = centre(row, col)
+    notch = pya.Region(pya.Box(nm(x - 0.61), nm(y - 1.45 - 0.61), nm(x + 0.61), nm(y + 0.61)))
+    plate = pya.Region(pya.Box(nm(x - PLATE / 2), nm(y - PLATE / 2), nm(x + PLATE / 2), nm(y + PLATE / 2)))
+    top.shapes(LAYER["Metal5"]).insert(plate - notch)
+    square("Via4", x - 1.2, track_at[row, net], 0.19)
 
 # Twice the narrowest drawn width: at slow_cold the on-resistance near mid-rail
 # of the narrow pair left an 8 ns tail in every move after the merge.
