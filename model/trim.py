@@ -239,6 +239,8 @@ def _bit(code, bit):
 
 
 UPPER, LOWER, STEP_UPPER, STEP_LOWER, MIDDLE = 0, 9, 18, 26, 34
+LAST_UPPER, LAST_LOWER = 35, 42
+COLUMNS = 49
 
 
 def level_matrix():
@@ -251,10 +253,16 @@ def level_matrix():
     that decision m moves and o_m the comparator offset at that decision,
     u_m = o_m + B_P(m), v_m = o_m - B_N(m) and S_k = C_P + C_N of the plate
     that decision k moves. The halves get their own steps, because their top
-    nodes sit at other voltages and the node charge is not linear. Columns are
-    u_0..u_8, v_0..v_8, S_1..S_8 of each half and the level of code 512.
+    nodes sit at other voltages and the node charge is not linear.
+
+    The comparison of decision m comes right after the move of decision m + 1,
+    which has not quite settled then, so that step counts there by R_{m+1}
+    more than at every later comparison. R_k (k = 2 to 8) is a column of its
+    own in each half. R_1 is left out, because its transitions are exactly
+    those of S_1. Columns are u_0..u_8, v_0..v_8, S_1..S_8 of each half, the
+    level of code 512, and R_2..R_8 of each half.
     """
-    matrix = np.zeros((CODES - 1, MIDDLE + 1))
+    matrix = np.zeros((CODES - 1, COLUMNS))
     for code in range(1, CODES):
         row = matrix[code - 1]
         if code == CODES // 2:
@@ -268,6 +276,12 @@ def level_matrix():
                 row[STEP_UPPER + k - 1] = 1
             elif not upper and not _bit(code, k):
                 row[STEP_LOWER + k - 1] = -1
+        last = lowest + 1
+        if 2 <= last <= 8:
+            if upper and _bit(code, last):
+                row[LAST_UPPER + last - 2] = 1
+            elif not upper and not _bit(code, last):
+                row[LAST_LOWER + last - 2] = -1
     return matrix
 
 
@@ -281,7 +295,7 @@ def trim_shift(delta128, delta64):
     sits in B(8) and moves after decision 8, C64 sits in B(7) and B(8) and
     moves after decision 7.
     """
-    shift = np.zeros(MIDDLE + 1)
+    shift = np.zeros(COLUMNS)
     shift[UPPER + 8] += delta128[0] + delta64[0]
     shift[UPPER + 7] += delta64[0]
     shift[LOWER + 8] -= delta128[1] + delta64[1]

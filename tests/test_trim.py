@@ -31,11 +31,12 @@ class Synthetic:
     total Cu, disabled trim elements and parasitics included.
     """
 
-    def __init__(self, plates_p, plates_n, elements, total, noise=0.0):
+    def __init__(self, plates_p, plates_n, elements, total, noise=0.0, residue=0.0):
         self.plates = np.array([plates_p, plates_n], dtype=float)
         self.elements = np.array(elements, dtype=float)
         self.total = total
         self.noise = noise
+        self.residue = residue
 
     @classmethod
     def from_case(cls, case, noise=0.0):
@@ -54,12 +55,18 @@ class Synthetic:
         moving[:, 1] += self.elements @ trim.word_bits(trim64)
         step = 0.5 * VREF * moving / self.total
         top = [np.array(vinp, dtype=float), np.array(vinn, dtype=float)]
+        last = [np.zeros_like(top[0]), np.zeros_like(top[1])]
 
+        # each comparison sees the last plate move short by the residue
         def decide():
-            difference = top[0] - top[1]
+            difference = (top[0] - self.residue * last[0]) - (top[1] - self.residue * last[1])
             if self.noise:
                 difference = difference + rng.normal(0.0, self.noise, difference.shape)
             return difference > 0
+
+        def move(side, amount):
+            top[side] = top[side] + amount
+            last[side] = amount
 
         # higher side drops every plate, then each move raises the lower node
         high_p = decide()
@@ -70,8 +77,8 @@ class Synthetic:
             decision = decide()
             code |= decision.astype(np.int64) << (8 - plate)
             if plate < 8:
-                top[1] = top[1] + decision * step[1, plate]
-                top[0] = top[0] + ~decision * step[0, plate]
+                move(1, decision * step[1, plate])
+                move(0, ~decision * step[0, plate])
         return code
 
 
@@ -282,3 +289,47 @@ def test_full_volt_tone_clips_and_procedure_tone_does_not():
     assert result.end_codes == 0
     assert result.full_scale[1] < VREF
     assert result.sndr_db > 60.0
+
+
+# ============================================================================
+# Unsettled last move
+# ============================================================================
+
+RESIDUE = 4e-3
+RESIDUE_CODES = [64, 320, 576, 832, 191, 447, 703, 959]
+
+
+def residue_fit(residue, columns=None):
+    converter = Synthetic(NOMINAL, NOMINAL, SYNTHETIC["elements"], SYNTHETIC["total"], residue=residue)
+    measured, _ = trim.measure(converter, 4, 4, None)
+    levels = trim.LEVELS if columns is None else trim.LEVELS[:, :columns]
+    parameters, *_ = np.linalg.lstsq(levels, measured.transitions, rcond=None)
+    predicted = np.diff(levels @ parameters) - 1
+    return measured, parameters, predicted
+
+
+def test_residue_terms_follow_the_codes_after_c64():
+    # C64 moves by 64 LSB, so a residue of 4e-3 narrows or widens the codes
+    # after it by about 0.26 LSB, which the fit must predict code by code.
+    measured, parameters, predicted = residue_fit(RESIDUE)
+    dnl = measured.dnl[1:-1]
+    for code in RESIDUE_CODES:
+        assert abs(dnl[code - 1]) > 0.15
+        assert predicted[code - 1] == pytest.approx(dnl[code - 1], abs=0.02)
+    assert np.max(np.abs(predicted - dnl)) < 0.03
+
+    # The last move counts short at the next comparison, so R_7 is the residue
+    # of C64's step in both halves (64 LSB on each side), taken off.
+    for half in (trim.LAST_UPPER, trim.LAST_LOWER):
+        assert parameters[half + 7 - 2] == pytest.approx(-RESIDUE * 128, rel=0.1)
+
+
+def test_fit_without_residue_terms_misses_those_codes():
+    measured, _, predicted = residue_fit(RESIDUE, columns=trim.MIDDLE + 1)
+    dnl = measured.dnl[1:-1]
+    assert max(abs(predicted[code - 1] - dnl[code - 1]) for code in RESIDUE_CODES) > 0.1
+
+
+def test_residue_terms_vanish_on_a_settled_converter():
+    _, parameters, _ = residue_fit(0.0)
+    assert np.max(np.abs(parameters[trim.LAST_UPPER:])) < 0.02
