@@ -7,7 +7,7 @@ VENV   := build/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test signoff array layout-rules crossings venv trim-plots
+.PHONY: all test signoff array layout-rules crossings venv trim-plots trim-seeds
 
 all: cosim layout
 
@@ -74,3 +74,22 @@ TRIM_TITLE ?= model, $(notdir $(TRIM_RUN))
 
 trim-plots: venv
 	$(PYTHON) tools/plot_trim.py $(TRIM_RUN) --title "$(TRIM_TITLE)"
+
+# ============================================================================
+# Trim over many seeds, outside sign-off
+# ============================================================================
+
+# The trim testbench at 40 mismatch seeds at both trim corners, with a table of
+# every sample. The table, the log and the run folder stay in build.
+TRIM_SEEDS      ?= 40
+TRIM_SEEDS_JOBS ?= 4
+TRIM_SEEDS_RUN  ?= build/trim_seeds
+
+trim-seeds: venv cosim layout
+	signoff sim signoff/escmerge.toml trim --samples $(TRIM_SEEDS) --corner slow_cold,slow_hot \
+	  -j $(TRIM_SEEDS_JOBS) --out $(TRIM_SEEDS_RUN) > $(TRIM_SEEDS_RUN).log 2>&1; \
+	  status=$$?; \
+	  $(PYTHON) tools/trim_seeds.py $(TRIM_SEEDS_RUN) --samples $(TRIM_SEEDS) \
+	    --corners slow_cold,slow_hot > $(TRIM_SEEDS_RUN).rst; \
+	  table=$$?; cat $(TRIM_SEEDS_RUN).rst; \
+	  test $$status -eq 0 -a $$table -eq 0

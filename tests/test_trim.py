@@ -333,3 +333,32 @@ def test_fit_without_residue_terms_misses_those_codes():
 def test_residue_terms_vanish_on_a_settled_converter():
     _, parameters, _ = residue_fit(0.0)
     assert np.max(np.abs(parameters[trim.LAST_UPPER:])) < 0.02
+
+
+# ============================================================================
+# Nominal header of the solver's weights run
+# ============================================================================
+
+def bench_trim():
+    sys.path.insert(0, str(ROOT / "bench"))
+    import trim as bench  # noqa: E402  bench/trim.py, not model.trim
+    sys.path.remove(str(ROOT / "bench"))
+    sys.modules.pop("trim", None)
+    return bench
+
+
+def test_nominal_header_is_typical_without_mismatch():
+    header = bench_trim().nominal_header((CASES / "trim_header_slow_cold.spice").read_text())
+    sections = [line.split()[2] for line in header.splitlines() if line.startswith(".lib")]
+    assert sections == ["mos_tt", "mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt"]
+    assert ".temp 27" in header.splitlines()
+    assert ".param vdd=1.2" in header.splitlines()
+    assert "mismatch" not in header and "-40" not in header and "1.08" not in header
+    assert ".param vcm=0.5" in header.splitlines()
+
+
+@pytest.mark.parametrize("case, reason", [("trim_header_no_temp.spice", "0 .temp"),
+                                          ("trim_header_unknown_lib.spice", "no typical section")])
+def test_garbled_header_is_refused(case, reason):
+    with pytest.raises(ValueError, match=reason):
+        bench_trim().nominal_header((CASES / case).read_text())
