@@ -402,17 +402,17 @@ SUB_LINE = SWITCH_Y + 1.7
 TOP_LINE = SWITCH_Y + 2.3
 
 
-def site_stack(site, net_line):
+def site_stack(site, net_line, slot_offset=-1.45):
     """TopMetal1 down to Metal2 at a via site, Metal4 on a free track slot."""
     x, y = site
-    slot = y - 1.45
+    slot = y + slot_offset
     stack(x, y, "Metal5", "TopMetal1")
     box("Metal5", x - 0.31, slot - 0.31, x + 0.31, y + 0.31)
     stack(x, slot, "Metal2", "Metal5")
     box("Metal2", x - 0.2, min(slot, net_line), x + 0.2, max(slot, net_line))
 
 
-site_stack(sub_site, SUB_LINE)
+site_stack(sub_site, SUB_LINE, SUB_LINE - sub_site[1])
 site_stack(top_site, TOP_LINE)
 
 # A plate on each via site, notched round the stack, keeps the units beside it
@@ -421,7 +421,8 @@ site_stack(top_site, TOP_LINE)
 SITE_PLATE = {(7, 6): "B128", (8, 9): "B64"}
 for (row, col), net in SITE_PLATE.items():
     x, y = centre(row, col)
-    notch = pya.Region(pya.Box(nm(x - 0.61), nm(y - 1.45 - 0.61), nm(x + 0.61), nm(y + 0.61)))
+    slot = SUB_LINE if (row, col) == (7, 6) else y - 1.45
+    notch = pya.Region(pya.Box(nm(x - 0.61), nm(min(slot, y) - 0.61), nm(x + 0.61), nm(max(slot, y) + 0.61)))
     plate = pya.Region(pya.Box(nm(x - PLATE / 2), nm(y - PLATE / 2), nm(x + PLATE / 2), nm(y + PLATE / 2)))
     top.shapes(LAYER["Metal5"]).insert(plate - notch)
     square("Via4", x - 1.2, track_at[row, net], 0.19)
