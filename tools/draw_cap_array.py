@@ -265,6 +265,25 @@ def device(kind, w, l, x, y):
     return x + 0.15, gate_x, x + 0.53 + l
 
 
+def device_pair(kind, w, l, x, y):
+    """Two fingers of w/2 sharing their middle diffusion, gates joined and contacted below.
+
+    Returns the x of both outer diffusions, of the middle one and of the gate contact.
+    """
+    pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": "2"}, x, y)
+    gates = [x + 0.34 + l / 2, x + 0.85 + l / 2]
+    middle = x + 0.66
+    pad = max(l, 0.30)
+    for gate_x in gates:
+        box("GatPoly", gate_x - l / 2, y - 0.40, gate_x + l / 2, y - 0.17)
+    box("GatPoly", gates[0] - l / 2, y - 0.40, gates[1] + l / 2, y - 0.25)
+    box("GatPoly", middle - pad / 2, y - 0.67, middle + pad / 2, y - 0.37)
+    square("Cont", middle, y - 0.52, 0.16)
+    square("Metal1", middle, y - 0.52, 0.40)
+    stack(middle, y - 0.52, "Metal1", "Metal3")
+    return (x + 0.15, x + 1.17), middle, middle
+
+
 def mos(kind, w, l, x, drain, gate, source, track):
     """One transistor of the device row; returns the next free x."""
     drain_x, gate_x, source_x = device(kind, w, l, x, 0)
@@ -428,28 +447,29 @@ for (row, col), net in SITE_PLATE.items():
     square("Via4", x - 1.2, track_at[row, net], 0.19)
 
 # Twice the narrowest drawn width: at slow_cold the on-resistance near mid-rail
-# of the narrow pair left an 8 ns tail in every move after the merge.
+# of the narrow pair left an 8 ns tail in every move after the merge. Each
+# device is two fingers whose shared middle diffusion is the sub-DAC's, which
+# halves the junction on the sub-DAC node.
 MERGE_NMOS_W = 0.6
 MERGE_PMOS_W = 1.2
 
 nmos_x = sub_site[0] + 2.2
 tap_x = nmos_x - 1.6
 pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, tap_x, SWITCH_Y)
-n_drain, n_gate, n_source = device("nmos", MERGE_NMOS_W, 0.13, nmos_x, SWITCH_Y)
+n_outer, n_middle, n_gate = device_pair("nmos", MERGE_NMOS_W, 0.13, nmos_x, SWITCH_Y)
 ntap_x = nmos_x + 2.6
 pcell("ntap1", {"w": "1u", "l": "1u"}, ntap_x, SWITCH_Y)
 pmos_x = ntap_x + 1.8
-p_drain, p_gate, p_source = device("pmos", MERGE_PMOS_W, 0.13, pmos_x, SWITCH_Y)
-well_top = SWITCH_Y + max(1.31, MERGE_PMOS_W + 0.31)
-box("NWell", ntap_x - 0.6, SWITCH_Y - 0.31, pmos_x + 1.12, well_top)
-box("pSD", pmos_x - 0.18, SWITCH_Y - 0.30, pmos_x + 0.99, well_top - 0.01)
+p_outer, p_middle, p_gate = device_pair("pmos", MERGE_PMOS_W, 0.13, pmos_x, SWITCH_Y)
+box("NWell", ntap_x - 0.6, SWITCH_Y - 0.31, pmos_x + 1.63, SWITCH_Y + 1.31)
+box("pSD", pmos_x - 0.18, SWITCH_Y - 0.30, pmos_x + 1.50, SWITCH_Y + 1.30)
 
-# drains on the sub-DAC line, sources on the top-plate line
-for x, line in ((n_drain, SUB_LINE), (p_drain, SUB_LINE), (n_source, TOP_LINE), (p_source, TOP_LINE)):
+# middle diffusions on the sub-DAC line, outer ones on the top-plate line
+for x, line in ((n_middle, SUB_LINE), (p_middle, SUB_LINE)) + tuple((x, TOP_LINE) for x in n_outer + p_outer):
     box("Metal1", x - 0.13, SWITCH_Y + 0.1, x + 0.13, line + 0.15)
     square("Via1", x, line, 0.19)
-box("Metal2", sub_site[0] - 0.12, SUB_LINE - 0.12, p_drain + 0.2, SUB_LINE + 0.12)
-box("Metal2", n_source - 0.2, TOP_LINE - 0.12, top_site[0] + 0.12, TOP_LINE + 0.12)
+box("Metal2", sub_site[0] - 0.12, SUB_LINE - 0.12, p_middle + 0.2, SUB_LINE + 0.12)
+box("Metal2", n_outer[0] - 0.2, TOP_LINE - 0.12, top_site[0] + 0.12, TOP_LINE + 0.12)
 
 # taps and gates reach the device row on Metal3
 for x in (tap_x + 0.39, ntap_x + 0.5):

@@ -44,9 +44,10 @@ XMBP MERGEBUF MERGEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * Merging switch
 * Twice the narrowest drawn width. The narrow pair's on-resistance near mid-rail
 * at slow_cold left an 8 ns tail in every move after the merge, and the wider
-* pair still keeps its channel charge within the merge_step limit.
-XMMN SUB MERGEBUF TOP VSS sg13_lv_nmos w=0.6u l=0.13u
-XMMP SUB MERGEB   TOP VDD sg13_lv_pmos w=1.2u l=0.13u $ passes the top plate near 1.0 V
+* pair still keeps its channel charge within the merge_step limit. Two fingers
+* each, with the shared diffusion on the sub-DAC node.
+XMMN SUB MERGEBUF TOP VSS sg13_lv_nmos w=0.6u l=0.13u ng=2
+XMMP SUB MERGEB   TOP VDD sg13_lv_pmos w=1.2u l=0.13u ng=2 $ passes the top plate near 1.0 V
 
 * Trim banks
 * C128 and C64 are drawn one unit short, so trim code 4 makes them whole.
