@@ -16,6 +16,13 @@ Comparison 2, which sets code 256 and 768, is made while the sub-DAC is split. T
 
 ## Fix
 
-The sub-DAC's via stack now lands straight on its Metal2 line at the merging switch, instead of 1.45 um below the via site with a Metal2 run up to the line. The fixed load fell from 2.45 to 2.17 fF at typ, merge_step from 0.191 to 0.162 LSB at tt, and the same two samples at slow_cold read trim_dnl_vcm_high 0.496 and 0.478 LSB (`signoff sim signoff/escmerge.toml trim --corner slow_cold --samples 2 -j 2 --out build/sim_t2`, model). A sub-DAC line on Metal3 was tried and raised the load to 2.30 fF, because the line then lies closer to the Metal4 tracks, so it was not kept.
+Two changes to the drawing cut the sub-DAC node's fixed load at typ from 2.45 to 1.85 fF (nominal extracted array, the weights deck of the model's blocks).
 
-This fix is partial. Matching the two shares needs about 1.2 fF off the sub-DAC node, which only the switch devices can give. Options are a switch of two fingers whose shared diffusion is on the sub-DAC side, or a narrower switch with a settling fix elsewhere. Until then the VCM-end rows sit within a few hundredths of an LSB of their limit at slow_cold.
+- The sub-DAC's via stack lands straight on its Metal2 line at the merging switch, instead of 1.45 um below the via site with a Metal2 run up to the line (2.45 to 2.17 fF).
+- Each device of the merging switch is two fingers of half the width, whose shared middle diffusion is on the sub-DAC node and whose outer diffusions are on the top plate (2.17 to 1.85 fF). The nominal settle deck at slow_cold reads the residue of the C64 move as 1.04e-3 against 0.99e-3 with single fingers.
+
+merge_step fell from 0.191 to 0.126 LSB at tt and from 0.222 to 0.152 LSB at fast_hot on the extracted array. On the model at slow_cold sample 1 with the comparator offset set to zero, code 255 reads 0.17 LSB narrower than code 256, against 0.28 LSB before, and 0.04 LSB with the two shares matched (`signoff sim signoff/escmerge.toml trim --corner slow_cold,slow_hot --samples 2 -j 2 --out build/sim_t3`). A sub-DAC line on Metal3 was tried and raised the load, because the line then lies closer to the Metal4 tracks, so it was not kept.
+
+The two fingers add devices to the extracted array, and the mismatch draws of ngspice follow the order of the devices. The same seed therefore draws another part after the change. The C64 residue of slow_cold seed 1 reads 5.7e-4 with the single-finger array and 2.6e-3 with the two-finger one, while the nominal residue moved by 5%. Samples of runs on different netlists compare only as sets.
+
+The fix is partial. Matching the two shares needs about 0.6 fF more off the sub-DAC node, which is mostly the switch's gate overlap and the remaining junction, so the VCM-end trim rows still sit close to their limit at slow_cold.
