@@ -240,7 +240,8 @@ def _bit(code, bit):
 
 UPPER, LOWER, STEP_UPPER, STEP_LOWER, MIDDLE = 0, 9, 18, 26, 34
 LAST_UPPER, LAST_LOWER = 35, 42
-COLUMNS = 49
+BEND, BEND_CODES, BEND_SPAN = 49, (256, 512, 768), 64
+COLUMNS = 55
 
 
 def level_matrix():
@@ -259,8 +260,17 @@ def level_matrix():
     which has not quite settled then, so that step counts there by R_{m+1}
     more than at every later comparison. R_k (k = 2 to 8) is a column of its
     own in each half. R_1 is left out, because its transitions are exactly
-    those of S_1. Columns are u_0..u_8, v_0..v_8, S_1..S_8 of each half, the
-    level of code 512, and R_2..R_8 of each half.
+    those of S_1.
+
+    Within BEND_SPAN codes of codes 256, 512 and 768 the levels bend toward
+    that code in proportion to their nearness, by up to 0.3 LSB on the model
+    at slow_cold and slow_hot, which no sum of steps follows. Each side of
+    each of those codes has a bend column that is 1 next to it and falls to 0
+    at BEND_SPAN codes away.
+
+    Columns are u_0..u_8, v_0..v_8, S_1..S_8 of each half, the level of code
+    512, R_2..R_8 of each half, and the bends below and above codes 256, 512
+    and 768.
     """
     matrix = np.zeros((CODES - 1, COLUMNS))
     for code in range(1, CODES):
@@ -282,6 +292,12 @@ def level_matrix():
                 row[LAST_UPPER + last - 2] = 1
             elif not upper and not _bit(code, last):
                 row[LAST_LOWER + last - 2] = -1
+        for index, centre in enumerate(BEND_CODES):
+            distance = code - centre
+            if -BEND_SPAN <= distance < 0:
+                row[BEND + 2 * index] = (BEND_SPAN + distance) / BEND_SPAN
+            elif 0 <= distance < BEND_SPAN:
+                row[BEND + 2 * index + 1] = (BEND_SPAN - distance) / BEND_SPAN
     return matrix
 
 

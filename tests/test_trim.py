@@ -336,6 +336,42 @@ def test_residue_terms_vanish_on_a_settled_converter():
 
 
 # ============================================================================
+# Bends near the major carries
+# ============================================================================
+
+BENDS = {trim.BEND + 2: -0.30, trim.BEND + 3: 0.25, trim.BEND + 5: -0.15}
+
+
+def bent_counts(bends, hits=1024):
+    """Histogram of a converter whose levels bend by the given column amplitudes."""
+    levels = np.arange(1, trim.CODES, dtype=float)
+    for column, amplitude in bends.items():
+        levels += amplitude * trim.LEVELS[:, column]
+    counts = np.full(trim.CODES, 4 * hits)
+    counts[trim.INNER] = np.round(hits * np.diff(levels))
+    return counts
+
+
+def test_bend_terms_follow_the_codes_near_the_carries():
+    measured = trim.linearity(bent_counts(BENDS))
+    parameters, *_ = np.linalg.lstsq(trim.LEVELS, measured.transitions, rcond=None)
+    predicted = np.diff(trim.LEVELS @ parameters) - 1
+    dnl = measured.dnl[1:-1]
+    assert np.max(np.abs(predicted - dnl)) < 0.01
+    # A bend shares its nearest code with that code's own column and some of
+    # its slope with the small steps, so its size is fitted only roughly.
+    for column, amplitude in BENDS.items():
+        assert parameters[column] == pytest.approx(amplitude, abs=0.05)
+    # below 512 the levels bend down and above it up, so codes 511 and 512 both widen
+    assert dnl[511 - 1] > 0.2 and dnl[512 - 1] > 0.2
+
+    # the fit without the bend columns misses codes 511 and 512 by most of the bend
+    parameters, *_ = np.linalg.lstsq(trim.LEVELS[:, :trim.BEND], measured.transitions, rcond=None)
+    predicted = np.diff(trim.LEVELS[:, :trim.BEND] @ parameters) - 1
+    assert max(abs(predicted[code - 1] - dnl[code - 1]) for code in (511, 512)) > 0.15
+
+
+# ============================================================================
 # Nominal header of the solver's weights run
 # ============================================================================
 
