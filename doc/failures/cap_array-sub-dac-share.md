@@ -4,7 +4,7 @@ The first run of the VCM-end trim rows missed trim_dnl_vcm_high at slow_cold sam
 
 ## Cause
 
-A noiseless ramp of the same sample at the written words (4, 3) reads code 255 at -0.25 LSB and code 256 at +0.11 LSB with VCM at 0.5 V, and codes 767 and 768 the same way. Each 0.5 mV that VCM moves shifts codes 256 and 768 by about 0.25 LSB in opposite directions, which the trim words cannot undo, so at 0.5005 V code 255 reads -0.51 LSB. The model was rerun on the same block parameters with one term changed at a time. With the comparator offset kept, leaving out the settling residue, the VCM leakage or the hold leakage moved codes 255 and 256 by 0.01 LSB at most. The table below has the offset set to zero.
+A noiseless ramp of the same sample at the written words (4, 3) reads code 255 at -0.25 LSB and code 256 at +0.11 LSB with VCM at 0.5 V, and codes 767 and 768 the same way. Each 0.5 mV that VCM moves shifts codes 256 and 768 by about 0.25 LSB in opposite directions, which the trim words cannot undo, so at 0.5005 V code 255 reads -0.51 LSB. The model was rerun by a scratch script, which is not kept, on the block parameters that the sample's run stored (parameters.pickle in its folder), with one term changed at a time. With the comparator offset kept, leaving out the settling residue, the VCM leakage or the hold leakage moved codes 255 and 256 by 0.01 LSB at most. The table below has the offset set to zero.
 
 | Model of slow_cold sample 1, comparator offset set to zero | Code 255 | Code 256 | Largest DNL |
 |---|---|---|---|

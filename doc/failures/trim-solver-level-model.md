@@ -11,4 +11,4 @@ The solver fits the transition levels of the ramp with the merged switching sequ
 
 ## Fix
 
-The level model of `model/trim.py` has two groups of columns more. One gives the step of each decision from 2 to 8 a term of its own at the comparison that follows it, in each half. The other gives each side of codes 256, 512 and 768 a bend that is 1 next to the code and falls to 0 at 64 codes away. Over slow_cold seeds 1, 5, 9 and 13 of the model, the largest error of the predicted DNL at the written words fell from 0.30 to 0.34 LSB to 0.03 LSB, and the rms residual of the fit from 0.07 to 0.08 LSB to 0.013 to 0.017 LSB. The same draws then wrote (4, 3) at slow_hot samples 3 and 8, which read 0.332 and 0.401 LSB with VCM at 0.5005 V (`--out build/sim_t5` on commit 0403109).
+The level model of `model/trim.py` has two groups of columns more. One gives the step of each decision from 2 to 8 a term of its own at the comparison that follows it, in each half. The other gives each side of codes 256, 512 and 768 a bend that is 1 next to the code and falls to 0 at 64 codes away. Over slow_cold seeds 1, 5, 9 and 13 of the model (block parameters simulated on the array of commit d8437c4, the solver rerun on noiseless ramps from a scratch script that is not kept), the largest error of the predicted DNL at the written words fell from 0.30 to 0.34 LSB to 0.03 LSB, and the rms residual of the fit from 0.07 to 0.08 LSB to 0.013 to 0.017 LSB. The same draws then wrote (4, 3) at slow_hot samples 3 and 8, which read 0.332 and 0.401 LSB with VCM at 0.5005 V (`--out build/sim_t5` on commit 0403109).
