@@ -429,10 +429,13 @@ def site_stack(site, net_line, slot_offset=-1.45):
     box("Metal5", x - 0.31, slot - 0.31, x + 0.31, y + 0.31)
     stack(x, slot, "Metal2", "Metal5")
     box("Metal2", x - 0.2, min(slot, net_line), x + 0.2, max(slot, net_line))
+    return slot
 
 
-site_stack(sub_site, SUB_LINE, SUB_LINE - sub_site[1])
-site_stack(top_site, TOP_LINE)
+# The sub-DAC's stack lands on its own line, because a Metal2 run down to the
+# line added to the sub-DAC node's fixed load.
+slots = {(7, 6): site_stack(sub_site, SUB_LINE, SUB_LINE - sub_site[1]),
+         (8, 9): site_stack(top_site, TOP_LINE)}
 
 # A plate on each via site, notched round the stack, keeps the units beside it
 # in the same surroundings as every other unit. Each is tied to the track of a
@@ -440,7 +443,7 @@ site_stack(top_site, TOP_LINE)
 SITE_PLATE = {(7, 6): "B128", (8, 9): "B64"}
 for (row, col), net in SITE_PLATE.items():
     x, y = centre(row, col)
-    slot = SUB_LINE if (row, col) == (7, 6) else y - 1.45
+    slot = slots[row, col]
     notch = pya.Region(pya.Box(nm(x - 0.61), nm(min(slot, y) - 0.61), nm(x + 0.61), nm(max(slot, y) + 0.61)))
     plate = pya.Region(pya.Box(nm(x - PLATE / 2), nm(y - PLATE / 2), nm(x + PLATE / 2), nm(y + PLATE / 2)))
     top.shapes(LAYER["Metal5"]).insert(plate - notch)
