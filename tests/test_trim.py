@@ -31,11 +31,12 @@ class Synthetic:
     total Cu, disabled trim elements and parasitics included.
     """
 
-    def __init__(self, plates_p, plates_n, elements, total, noise=0.0):
+    def __init__(self, plates_p, plates_n, elements, total, noise=0.0, residue=0.0):
         self.plates = np.array([plates_p, plates_n], dtype=float)
         self.elements = np.array(elements, dtype=float)
         self.total = total
         self.noise = noise
+        self.residue = residue
 
     @classmethod
     def from_case(cls, case, noise=0.0):
@@ -54,12 +55,18 @@ class Synthetic:
         moving[:, 1] += self.elements @ trim.word_bits(trim64)
         step = 0.5 * VREF * moving / self.total
         top = [np.array(vinp, dtype=float), np.array(vinn, dtype=float)]
+        last = [np.zeros_like(top[0]), np.zeros_like(top[1])]
 
+        # each comparison sees the last plate move short by the residue
         def decide():
-            difference = top[0] - top[1]
+            difference = (top[0] - self.residue * last[0]) - (top[1] - self.residue * last[1])
             if self.noise:
                 difference = difference + rng.normal(0.0, self.noise, difference.shape)
             return difference > 0
+
+        def move(side, amount):
+            top[side] = top[side] + amount
+            last[side] = amount
 
         # higher side drops every plate, then each move raises the lower node
         high_p = decide()
@@ -70,8 +77,8 @@ class Synthetic:
             decision = decide()
             code |= decision.astype(np.int64) << (8 - plate)
             if plate < 8:
-                top[1] = top[1] + decision * step[1, plate]
-                top[0] = top[0] + ~decision * step[0, plate]
+                move(1, decision * step[1, plate])
+                move(0, ~decision * step[0, plate])
         return code
 
 
@@ -282,3 +289,112 @@ def test_full_volt_tone_clips_and_procedure_tone_does_not():
     assert result.end_codes == 0
     assert result.full_scale[1] < VREF
     assert result.sndr_db > 60.0
+
+
+# ============================================================================
+# Unsettled last move
+# ============================================================================
+
+RESIDUE = 4e-3
+RESIDUE_CODES = [64, 320, 576, 832, 191, 447, 703, 959]
+
+
+def residue_fit(residue, columns=None):
+    converter = Synthetic(NOMINAL, NOMINAL, SYNTHETIC["elements"], SYNTHETIC["total"], residue=residue)
+    measured, _ = trim.measure(converter, 4, 4, None)
+    levels = trim.LEVELS if columns is None else trim.LEVELS[:, :columns]
+    parameters, *_ = np.linalg.lstsq(levels, measured.transitions, rcond=None)
+    predicted = np.diff(levels @ parameters) - 1
+    return measured, parameters, predicted
+
+
+def test_residue_terms_follow_the_codes_after_c64():
+    # C64 moves by 64 LSB, so a residue of 4e-3 narrows or widens the codes
+    # after it by about 0.26 LSB, which the fit must predict code by code.
+    measured, parameters, predicted = residue_fit(RESIDUE)
+    dnl = measured.dnl[1:-1]
+    for code in RESIDUE_CODES:
+        assert abs(dnl[code - 1]) > 0.15
+        assert predicted[code - 1] == pytest.approx(dnl[code - 1], abs=0.02)
+    assert np.max(np.abs(predicted - dnl)) < 0.03
+
+    # The last move counts short at the next comparison, so R_7 is the residue
+    # of C64's step in both halves (64 LSB on each side), taken off.
+    for half in (trim.LAST_UPPER, trim.LAST_LOWER):
+        assert parameters[half + 7 - 2] == pytest.approx(-RESIDUE * 128, rel=0.1)
+
+
+def test_fit_without_residue_terms_misses_those_codes():
+    measured, _, predicted = residue_fit(RESIDUE, columns=trim.MIDDLE + 1)
+    dnl = measured.dnl[1:-1]
+    assert max(abs(predicted[code - 1] - dnl[code - 1]) for code in RESIDUE_CODES) > 0.1
+
+
+def test_residue_terms_vanish_on_a_settled_converter():
+    _, parameters, _ = residue_fit(0.0)
+    assert np.max(np.abs(parameters[trim.LAST_UPPER:])) < 0.02
+
+
+# ============================================================================
+# Bends near the major carries
+# ============================================================================
+
+BENDS = {trim.BEND + 2: -0.30, trim.BEND + 3: 0.25, trim.BEND + 5: -0.15}
+
+
+def bent_counts(bends, hits=1024):
+    """Histogram of a converter whose levels bend by the given column amplitudes."""
+    levels = np.arange(1, trim.CODES, dtype=float)
+    for column, amplitude in bends.items():
+        levels += amplitude * trim.LEVELS[:, column]
+    counts = np.full(trim.CODES, 4 * hits)
+    counts[trim.INNER] = np.round(hits * np.diff(levels))
+    return counts
+
+
+def test_bend_terms_follow_the_codes_near_the_carries():
+    measured = trim.linearity(bent_counts(BENDS))
+    parameters, *_ = np.linalg.lstsq(trim.LEVELS, measured.transitions, rcond=None)
+    predicted = np.diff(trim.LEVELS @ parameters) - 1
+    dnl = measured.dnl[1:-1]
+    assert np.max(np.abs(predicted - dnl)) < 0.01
+    # A bend shares its nearest code with that code's own column and some of
+    # its slope with the small steps, so its size is fitted only roughly.
+    for column, amplitude in BENDS.items():
+        assert parameters[column] == pytest.approx(amplitude, abs=0.05)
+    # below 512 the levels bend down and above it up, so codes 511 and 512 both widen
+    assert dnl[511 - 1] > 0.2 and dnl[512 - 1] > 0.2
+
+    # the fit without the bend columns misses codes 511 and 512 by most of the bend
+    parameters, *_ = np.linalg.lstsq(trim.LEVELS[:, :trim.BEND], measured.transitions, rcond=None)
+    predicted = np.diff(trim.LEVELS[:, :trim.BEND] @ parameters) - 1
+    assert max(abs(predicted[code - 1] - dnl[code - 1]) for code in (511, 512)) > 0.15
+
+
+# ============================================================================
+# Nominal header of the solver's weights run
+# ============================================================================
+
+def bench_trim():
+    sys.path.insert(0, str(ROOT / "bench"))
+    import trim as bench  # noqa: E402  bench/trim.py, not model.trim
+    sys.path.remove(str(ROOT / "bench"))
+    sys.modules.pop("trim", None)
+    return bench
+
+
+def test_nominal_header_is_typical_without_mismatch():
+    header = bench_trim().nominal_header((CASES / "trim_header_slow_cold.spice").read_text())
+    sections = [line.split()[2] for line in header.splitlines() if line.startswith(".lib")]
+    assert sections == ["mos_tt", "mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt"]
+    assert ".temp 27" in header.splitlines()
+    assert ".param vdd=1.2" in header.splitlines()
+    assert "mismatch" not in header and "-40" not in header and "1.08" not in header
+    assert ".param vcm=0.5" in header.splitlines()
+
+
+@pytest.mark.parametrize("case, reason", [("trim_header_no_temp.spice", "0 .temp"),
+                                          ("trim_header_unknown_lib.spice", "no typical section")])
+def test_garbled_header_is_refused(case, reason):
+    with pytest.raises(ValueError, match=reason):
+        bench_trim().nominal_header((CASES / case).read_text())

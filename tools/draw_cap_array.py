@@ -93,8 +93,21 @@ UNITS = {"B128": 127, "B64": 63, "B32": 32, "B16": 16, "B8": 8, "B4": 4}
 
 # Row pairs (row, CORE - 1 - row) from the outside in. Whole rows keep each
 # Metal4 track under its own plates, so the bottom plates barely couple.
-ROW_PAIRS = ["B128", "B64", "B128", "MIXED", "B128", "MIXED_ODD", "B32", "CENTRE"]
-CENTRE_ROW = ["B16"] * 4 + ["B8"] * 2 + ["VIA", "BD1", "B2", "B4"] + ["B8"] * 2 + ["B16"] * 4
+# C32 to C4 sit away from the via sites and the sub-DAC island, because every
+# unit and track beside them gains wiring capacitance to the top plate. C128
+# and C64 take those places, where the trim absorbs the extra.
+ROW_PAIRS = ["B128", "B64", "B128", "SMALL", "B32", "MIXED_ODD", "B128", "CENTRE"]
+SMALL_ROW = ["B16"] * 8 + ["B8"] * 4 + ["B4", "B128", "B64", "B64"]
+CENTRE_ROW = ["B64"] * 6 + ["VIA", "BD1", "B2"] + ["B128"] * 7
+
+# Track order in the middle rows, lowest first. Row 7 passes the sub-DAC's via
+# site, so its lowest track, beside the via stack, belongs to C128, and the
+# sub-DAC units of row 7 are fed from the lowest tracks of row 8, which pass
+# no via site, through a Metal4 jog down their own column.
+TRACK_ORDER = {7: ["B128", "B64"], 8: ["BD1", "B2", "BD0", "B128", "B64"]}
+TRACK_PITCH = {7: 2.4}
+JOGS = {(7, 7): "BD1", (7, 8): "B2"}
+JOG_LAND = 1.0
 
 
 def placement():
@@ -114,8 +127,8 @@ def placement():
 
     for row, kind in enumerate(ROW_PAIRS):
         for col in range(CORE):
-            if kind == "MIXED":
-                pair((row, col), "B128" if col < 8 else "B64")
+            if kind == "SMALL":
+                pair((row, col), SMALL_ROW[col])
             elif kind == "MIXED_ODD":
                 if col == 7:
                     pair((row, col), "B128", "B64")
@@ -167,17 +180,27 @@ box("TopMetal1", centre(0, 7)[0] - STRIPE / 2, centre(7, 0)[1] - STRIPE / 2,
 # track position free for the via sites.
 BUS_PITCH = 1.4
 bus_x = {net: X0 - 4.2 - (len(BOTTOM) - 1 - index) * BUS_PITCH for index, net in enumerate(BOTTOM)}
+track_at = {}
 for row in range(CORE):
     row_y = centre(row, 0)[1]
-    nets = [net for net in BOTTOM if any(SITE[(row, col)] == net for col in range(CORE))]
-    pitch = min(1.2, 2.4 / max(len(nets) - 1, 1))
+    own = {net: [col for col in range(CORE) if SITE[(row, col)] == net and (row, col) not in JOGS]
+           for net in BOTTOM}
+    jogs = {net: [col for (jog_row, col), jog_net in JOGS.items() if jog_row == row - 1 and jog_net == net]
+            for net in BOTTOM}
+    nets = [net for net in TRACK_ORDER.get(row, BOTTOM) if own[net] or jogs[net]]
+    pitch = TRACK_PITCH.get(row, min(1.2, 2.4 / max(len(nets) - 1, 1)))
     shift = 0.35 if row in (7, 8) else 0.0
     for slot, net in enumerate(nets):
-        cols = [col for col in range(CORE) if SITE[(row, col)] == net]
         track_y = row_y + shift + (slot - (len(nets) - 1) / 2) * pitch
-        box("Metal4", bus_x[net] - 0.2, track_y - 0.1, centre(row, max(cols))[0] + 0.2, track_y + 0.1)
-        for col in cols:
+        track_at[row, net] = track_y
+        box("Metal4", bus_x[net] - 0.2, track_y - 0.1,
+            centre(row, max(own[net] + jogs[net]))[0] + 0.2, track_y + 0.1)
+        for col in own[net]:
             square("Via4", centre(row, col)[0], track_y, 0.19)
+        for col in jogs[net]:
+            x, land = centre(row - 1, col)[0], centre(row - 1, col)[1] + JOG_LAND
+            box("Metal4", x - 0.1, land - 0.2, x + 0.1, track_y + 0.1)
+            square("Via4", x, land, 0.19)
         square("Via3", bus_x[net], track_y, 0.19)
 
 # ============================================================================
@@ -240,6 +263,25 @@ def device(kind, w, l, x, y):
     square("Metal1", gate_x, y - 0.52, 0.40)
     stack(gate_x, y - 0.52, "Metal1", "Metal3")
     return x + 0.15, gate_x, x + 0.53 + l
+
+
+def device_pair(kind, w, l, x, y):
+    """Two fingers of w/2 sharing their middle diffusion, gates joined and contacted below.
+
+    Returns the x of both outer diffusions, of the middle one and of the gate contact.
+    """
+    pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": "2"}, x, y)
+    gates = [x + 0.34 + l / 2, x + 0.85 + l / 2]
+    middle = x + 0.66
+    pad = max(l, 0.30)
+    for gate_x in gates:
+        box("GatPoly", gate_x - l / 2, y - 0.40, gate_x + l / 2, y - 0.17)
+    box("GatPoly", gates[0] - l / 2, y - 0.40, gates[1] + l / 2, y - 0.25)
+    box("GatPoly", middle - pad / 2, y - 0.67, middle + pad / 2, y - 0.37)
+    square("Cont", middle, y - 0.52, 0.16)
+    square("Metal1", middle, y - 0.52, 0.40)
+    stack(middle, y - 0.52, "Metal1", "Metal3")
+    return (x + 0.15, x + 1.17), middle, middle
 
 
 def mos(kind, w, l, x, drain, gate, source, track):
@@ -379,55 +421,70 @@ SUB_LINE = SWITCH_Y + 1.7
 TOP_LINE = SWITCH_Y + 2.3
 
 
-def site_stack(site, net_line):
+def site_stack(site, net_line, slot_offset=-1.45):
     """TopMetal1 down to Metal2 at a via site, Metal4 on a free track slot."""
     x, y = site
-    slot = y - 1.45
+    slot = y + slot_offset
     stack(x, y, "Metal5", "TopMetal1")
     box("Metal5", x - 0.31, slot - 0.31, x + 0.31, y + 0.31)
     stack(x, slot, "Metal2", "Metal5")
     box("Metal2", x - 0.2, min(slot, net_line), x + 0.2, max(slot, net_line))
+    return slot
 
 
-site_stack(sub_site, SUB_LINE)
-site_stack(top_site, TOP_LINE)
+# The sub-DAC's stack lands on its own line, because a Metal2 run down to the
+# line added to the sub-DAC node's fixed load.
+slots = {(7, 6): site_stack(sub_site, SUB_LINE, SUB_LINE - sub_site[1]),
+         (8, 9): site_stack(top_site, TOP_LINE)}
+
+# A plate on each via site, notched round the stack, keeps the units beside it
+# in the same surroundings as every other unit. Each is tied to the track of a
+# large capacitor that passes under it, which the trim absorbs.
+SITE_PLATE = {(7, 6): "B128", (8, 9): "B64"}
+for (row, col), net in SITE_PLATE.items():
+    x, y = centre(row, col)
+    slot = slots[row, col]
+    notch = pya.Region(pya.Box(nm(x - 0.61), nm(min(slot, y) - 0.61), nm(x + 0.61), nm(max(slot, y) + 0.61)))
+    plate = pya.Region(pya.Box(nm(x - PLATE / 2), nm(y - PLATE / 2), nm(x + PLATE / 2), nm(y + PLATE / 2)))
+    top.shapes(LAYER["Metal5"]).insert(plate - notch)
+    square("Via4", x - 1.2, track_at[row, net], 0.19)
 
 # The NMOS carries the top plate near mid-rail after step 2, where the PMOS is
 # nearly off at slow_cold. A 0.3 um NMOS left an 8 ns tail in every move after
-# the merge, and 0.6 um still left 3e-4 of a move on one draw in thirty.
+# the merge, and 0.6 um still left 3e-4 of a move on one draw in thirty. Each
+# device is two fingers whose shared middle diffusion is the sub-DAC's, which
+# halves the junction on the sub-DAC node.
 MERGE_NMOS_W = 0.9
 MERGE_PMOS_W = 0.6
 
 nmos_x = sub_site[0] + 2.2
 tap_x = nmos_x - 1.6
 pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, tap_x, SWITCH_Y)
-n_drain, n_gate, n_source = device("nmos", MERGE_NMOS_W, 0.13, nmos_x, SWITCH_Y)
-ntap_x = nmos_x + 3.6
+n_outer, n_middle, n_gate = device_pair("nmos", MERGE_NMOS_W, 0.13, nmos_x, SWITCH_Y)
+ntap_x = nmos_x + 4.0
 pcell("ntap1", {"w": "1u", "l": "1u"}, ntap_x, SWITCH_Y)
 pmos_x = ntap_x + 1.8
-p_drain, p_gate, p_source = device("pmos", MERGE_PMOS_W, 0.13, pmos_x, SWITCH_Y)
+p_outer, p_middle, p_gate = device_pair("pmos", MERGE_PMOS_W, 0.13, pmos_x, SWITCH_Y)
 
 # Charge dummies
 # A dummy of each device's size sits on the top plate with both diffusions,
 # gated by the opposite phase, so it gives back the channel charge that the
-# switch draws when it closes. merge_step fell from 0.23 to 0.10 LSB.
-dummy_n_x = nmos_x + 1.1
-dummy_p_x = pmos_x + 1.1
+# switch draws when it closes. merge_step fell from 0.23 to 0.14 LSB.
+dummy_n_x = nmos_x + 1.9
+dummy_p_x = pmos_x + 1.9
 dummy_n = device("nmos", MERGE_NMOS_W, 0.13, dummy_n_x, SWITCH_Y)
 dummy_p = device("pmos", MERGE_PMOS_W, 0.13, dummy_p_x, SWITCH_Y)
 
-well_top = SWITCH_Y + max(1.31, MERGE_PMOS_W + 0.31)
-box("NWell", ntap_x - 0.6, SWITCH_Y - 0.31, dummy_p_x + 1.12, well_top)
-box("pSD", pmos_x - 0.18, SWITCH_Y - 0.30, dummy_p_x + 0.99, well_top - 0.01)
+box("NWell", ntap_x - 0.6, SWITCH_Y - 0.31, dummy_p_x + 1.12, SWITCH_Y + 1.31)
+box("pSD", pmos_x - 0.18, SWITCH_Y - 0.30, dummy_p_x + 0.99, SWITCH_Y + 1.30)
 
-# drains on the sub-DAC line, sources and dummies on the top-plate line
-contacts = [(n_drain, SUB_LINE), (p_drain, SUB_LINE), (n_source, TOP_LINE), (p_source, TOP_LINE)]
-contacts += [(x, TOP_LINE) for x in (dummy_n[0], dummy_n[2], dummy_p[0], dummy_p[2])]
-for x, line in contacts:
+# middle diffusions on the sub-DAC line, outer ones and the dummies on the top-plate line
+top_contacts = n_outer + p_outer + (dummy_n[0], dummy_n[2], dummy_p[0], dummy_p[2])
+for x, line in ((n_middle, SUB_LINE), (p_middle, SUB_LINE)) + tuple((x, TOP_LINE) for x in top_contacts):
     box("Metal1", x - 0.13, SWITCH_Y + 0.1, x + 0.13, line + 0.15)
     square("Via1", x, line, 0.19)
-box("Metal2", sub_site[0] - 0.12, SUB_LINE - 0.12, p_drain + 0.2, SUB_LINE + 0.12)
-box("Metal2", n_source - 0.2, TOP_LINE - 0.12, top_site[0] + 0.12, TOP_LINE + 0.12)
+box("Metal2", sub_site[0] - 0.12, SUB_LINE - 0.12, p_middle + 0.2, SUB_LINE + 0.12)
+box("Metal2", n_outer[0] - 0.2, TOP_LINE - 0.12, top_site[0] + 0.12, TOP_LINE + 0.12)
 
 # dummy gates join the opposite switch gate on Metal2 below the row
 for dummy_gate, switch_gate, link_y in ((dummy_p[1], n_gate, SWITCH_Y - 1.2),

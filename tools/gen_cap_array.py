@@ -43,10 +43,11 @@ XMBP MERGEBUF MERGEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * Merging switch
 * The NMOS carries the top plate near mid-rail after step 2, where the PMOS is
-* nearly off at slow_cold, so it is the wider device. Every extra width of
-* either device adds channel charge at the merge.
-XMMN SUB MERGEBUF TOP VSS sg13_lv_nmos w=0.9u l=0.13u $ settles the merged sub-DAC in 31 ns at slow_cold
-XMMP SUB MERGEB   TOP VDD sg13_lv_pmos w=0.6u l=0.13u $ passes the top plate near 1.0 V
+* nearly off at slow_cold, so it is the wider device. Two fingers each, with the
+* shared diffusion on the sub-DAC node. Every extra width adds channel charge at
+* the merge.
+XMMN SUB MERGEBUF TOP VSS sg13_lv_nmos w=0.9u l=0.13u ng=2 $ settles the merged sub-DAC in 31 ns at slow_cold
+XMMP SUB MERGEB   TOP VDD sg13_lv_pmos w=0.6u l=0.13u ng=2 $ passes the top plate near 1.0 V
 
 * Charge dummies
 * Each returns the channel charge of its switch device at the merge, so the
