@@ -3,25 +3,12 @@
 * ----------------------------------------------------------------------------
 * The including deck sets tclk, res8 (0 or 1) and the input sources inps, inns.
 
-* Solver tolerance
-* reltol stays at the sign-off setting of 1e-4. At 1e-3 the solver's error on a
-* 0.5 V node is a quarter LSB, and decisions near mid-scale followed the solver.
-* With the default vntol the slow_cold run stopped on a time step too small
-* during reset, so vntol is tightened. rshunt puts 1e12 ohm from every node to
-* ground, which gives the held top plates a DC path (0.5 pA at 0.5 V, under
-* 1 uV of droop on 2 pF over a conversion). dc_768 at slow_cold on the extracted
-* array stopped at a latch edge without it and ran through with it, and at typ
-* eight inputs 0.25 mV apart through 767/768 read the same codes either way.
-.options vntol=1e-7 rshunt=1e12
-* ngspice cuts the truncation-error tolerance trtol from 7 to 1 whenever a
-* deck holds XSPICE devices, as the logic and its bridges are here. The
-* sign-off configuration sets xtrtol=7 in ngspice's start-up file for every run,
-* which gives trtol its default back. On the schematic, a scratch copy of the
-* convert deck cut to one conversion at typ took 2124 time points instead of
-* 3064 and 130 rejected instead of 644. The convert testbench (signoff sim at
-* typ) took 66 s of CPU instead of 160 s with the same codes, and C128's
-* settled error and the VCM deviation moved by under 5 uV. With trtol=1, dc8
-* and dc10 stopped on a time step too small at a latch edge at slow_cold.
+* Solver options
+* reltol stays at the sign-off setting of 1e-4, and trtol gets its default back
+* from the sign-off configuration's xtrtol. The failure notes on the time step
+* and the solver tolerance hold the runs behind each option.
+.options vntol=1e-7                               $ reset stopped at slow_cold without it
+.options rshunt=1e12                              $ DC path for the held top plates, 0.5 pA at 0.5 V
 
 * Supplies and references through their source impedance
 VDD   vdd   0 {vdd}
@@ -53,10 +40,7 @@ XADC vdd 0 vref vcm inp inn clk rst_n res8 t128_0 t128_1 t128_2 t64_0 t64_1 t64_
 
 * Sub-DAC start
 * MERGE is low until the logic's first clock, so each sub-DAC node floats at the
-* operating point. Without this initial condition none was found for convert at
-* ff, 1.32 V and -40 C, nor for dc8, dc10 and dc10_2msps at slow_hot. Reset
-* merges the sub-DAC, and the first track sets it again. Under uic (startup)
-* it only starts the two 32 fF nodes at VCM.
+* operating point, which then failed at some corners. Reset merges it.
 .ic v(xadc.xarp.sub)={vcm} v(xadc.xarn.sub)={vcm}
 
 .save v(drdy) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)

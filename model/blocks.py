@@ -3,10 +3,12 @@
 # ----------------------------------------------------------------------------
 """Run the short block testbenches in ngspice and return model Parameters.
 
-extract(folder, header, netlist, corner) writes one deck per block group into
-its own subfolder of folder, runs each once, and raises BlockError when a deck
-fails or a figure is missing or not finite. from_environment() does the same
-with the SIGNOFF_* variables of a command bench.
+Each block deck is a plain ngspice deck in model/decks. extract(folder, header,
+netlist, corner) copies every deck into its own subfolder of folder, beside a
+setup.inc that includes the signoff header, the cells and the plate widths (and
+the grid includes that some decks read), runs each once, and raises BlockError
+when a deck fails or a figure is missing or not finite. from_environment() does
+the same with the SIGNOFF_* variables of a command bench.
 """
 
 import os
@@ -31,10 +33,10 @@ from model.parameters import PLATES, Comparator, Drivers, Parameters, Side  # no
 # ============================================================================
 
 PLATE_PORTS    = ("b128", "b64", "b32", "b16", "b8", "b4", "b2", "bd1", "bd0")
-PLATE_WIDTHS   = ("8u", "4u", "2u", "1u", "0.5u", "0.3u", "0.3u", "0.3u", "0.3u")
+DECKS_FOLDER   = ROOT / "model/decks"
+PLATE_WIDTHS   = ROOT / "bench/plate_widths.inc"
 ARRAY_LOAD     = 2.05e-12     # held array seen by the opening switch
 WIRE_LOAD      = 3e-15        # top-node routing of the top level
-AC_FREQUENCY   = 1e6
 CHARGE_STEP    = 0.1          # top-node grid, volts
 CHARGE_BELOW   = 7            # grid points below VCM (0.5 V down to -0.2 V)
 CHARGE_ABOVE   = 7            # grid points above VCM (up to 1.2 V)
@@ -43,12 +45,10 @@ RON_DELTA      = 0.01
 OPEN_INPUTS    = np.round(np.arange(0.0, 1.001, 0.1), 3)
 LEAK_INPUTS    = np.round(np.arange(0.0, 1.001, 0.25), 3)
 LEAK_TOPS      = np.round(np.arange(-0.1, 1.101, 0.1), 3)
-OFFSET_LEVELS  = (0.25, 0.55)
-OFFSET_SPAN    = 0.02         # search window, plus and minus
-OFFSET_HALVING = 11           # 40 mV / 2^11 = 20 uV
-SETTLE_SPACING = 70e-9        # one move per spacing, settled by its end
-LATCH_DELAY    = 31.25e-9     # move to the next latch edge
-SAMPLED_INPUT  = 0.13         # each top plate off VCM, +0.26 V differential
+OFFSET_LEVELS  = (0.25, 0.55)  # as in the offset deck
+OFFSET_SPAN    = 0.02
+SETTLE_MOVES   = 3            # moves that the settle deck reads, from step 2
+RESIDUE_STEPS  = 9
 
 
 class BlockError(RuntimeError):
@@ -109,26 +109,38 @@ REPEATED = "repeated with a 0.2 ns step limit"
 RECOVERABLE = ("simulation(s) aborted", "Timestep too small", "timestep too small")
 
 
-def transient(stop, step="1n"):
-    """A transient that is repeated once, its step held under 0.2 ns, if it stops early.
+SETUP = """\
+* ----------------------------------------------------------------------------
+* setup.inc  corner and cells of this run, written by model/blocks.py
+* ----------------------------------------------------------------------------
 
-    The SG13G2 models stop some runs on a time step too small where a latch or
-    a switch turns over, and a run with a shorter step limit gets through.
-    """
-    return [f"tran {step} {stop:.6g}",
-            "let reached = time[length(time) - 1]",
-            f"if reached < {stop * 0.999:.6g}",
-            f"  echo \"{REPEATED}\"",
-            f"  tran 0.1n {stop:.6g} 0 0.2n",
-            "end"]
+.include {header}
+.include {netlist}
+.include {widths}
+"""
 
 
-def run_deck(folder, name, text, cpu_log):
-    """Write and run one deck, return its log text."""
+def deck_source(name):
+    """Text of a block deck, with the noise testbench's cell includes put in setup.inc."""
+    if name == "noise":
+        text = (ROOT / "bench/noise.sp").read_text()
+        lines = text.splitlines()
+        body = [line for line in lines[1:] if not line.lower().startswith(".include ../circuit")]
+        if "input_noise_uv" not in text:
+            raise BlockError("bench/noise.sp no longer prints input_noise_uv")
+        return "\n".join([lines[0], ".include setup.inc", *body]) + "\n"
+    return (DECKS_FOLDER / f"{name}.sp").read_text()
+
+
+def run_deck(folder, name, setup, includes, cpu_log):
+    """Copy one deck beside its setup and grid includes, run it, return its log text."""
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
     deck = work / f"{name}.sp"
-    deck.write_text(text)
+    deck.write_text(deck_source(name))
+    (work / "setup.inc").write_text(setup)
+    for file_name, text in includes.items():
+        (work / file_name).write_text(text)
     log_path = work / f"{name}.log"
     error_path = work / f"{name}.err"
 
@@ -150,98 +162,30 @@ def run_deck(folder, name, text, cpu_log):
     # A transient that a deck repeats after it stopped counts only once repeated.
     repeats = output.count(REPEATED)
     for fatal in ("simulation(s) aborted", "Timestep too small", "timestep too small",
-                  "iteration limit reached", "no such vector"):
+                  "iteration limit reached", "no such vector", "Error"):
         if both.count(fatal) > (repeats if fatal in RECOVERABLE else 0):
             raise BlockError(f"{name}: ngspice reports '{fatal}', see {log_path} and {error_path}")
     return output
 
 
-def deck_head(title, header, netlist):
-    return (f"escmerge {title}\n"
-            f".include {header}\n"
-            f".include {netlist}\n")
+def pwl(times, levels):
+    pairs = " ".join(f"{t:.6g} {v:.6g}" if isinstance(v, float) else f"{t:.6g} {v}"
+                     for t, v in zip(times, levels))
+    return f"pwl({pairs})"
 
 
-def control(lines):
-    body = "\n".join(lines)
-    return (".control\n"
-            "set num_threads=1\n"
-            "set numdgt=12\n"
-            f"{body}\n"
-            ".endc\n"
-            ".end\n")
-
-
-def emit(name, expression):
-    """Control lines that compute and print one record."""
-    return [f"let rec_{name} = {expression}", f"print rec_{name}"]
-
-
-def measure(kind, name, expression):
-    """A control measure that cannot keep an old value when it fails."""
-    return [f"unlet {name}", f"meas {kind} {name} {expression}"]
+def generated(name, lines):
+    """Text of a grid include, marked as written by this module."""
+    return "\n".join(["* " + "-" * 76,
+                      f"* {name}  generated by model/blocks.py, do not edit",
+                      "* " + "-" * 76, "", *lines]) + "\n"
 
 
 # ============================================================================
 # Deck 1: array weights and trim elements
 # ============================================================================
-# The top plate (and the sub-DAC node with it) is driven by 1 V of AC at
-# 1 MHz while every other node is held. The current into each plate's source
-# is that plate's capacitance to the top node, and the current out of the top
-# source is the whole node. Both arrays are in one deck, so each draws its own
-# mismatch.
 
-def weights_deck(header, netlist, corner):
-    lines = [deck_head("array weights and trim elements", header, netlist),
-             "VDD   vdd   0 {vdd}",
-             "VMRG  merge 0 {vdd}"]
-    for bank in ("128", "64"):
-        for bit in range(3):
-            lines.append(f"VT{bank}_{bit} t{bank}_{bit} 0 0")
-    for side in "pn":
-        lines.append(f"VTOP{side.upper()} top{side} 0 {{vcm}} ac 0")
-        # The sub-DAC node is an internal net (sub) of the drawn cell and of the schematic.
-        lines.append(f"VSUB{side.upper()} xa{side}.sub 0 {{vcm}} ac 0")
-        for port in PLATE_PORTS:
-            lines.append(f"V{side.upper()}{port.upper()} {side}{port} 0 {{vcm}}")
-        plates = " ".join(f"{side}{port}" for port in PLATE_PORTS)
-        lines.append(f"XA{side.upper()} top{side} {plates} merge "
-                     "t128_0 t128_1 t128_2 t64_0 t64_1 t64_2 vdd 0 cap_array")
-
-    steps = ["let w = 2*pi*{:g}".format(AC_FREQUENCY)]
-
-    def read(tag):
-        block = []
-        for side in "pn":
-            for port in PLATE_PORTS:
-                block += emit(f"{tag}_{side}_{port}", f"imag(i(v{side}{port}))/w")
-            block += emit(f"{tag}_{side}_top", f"-imag(i(vtop{side}))/w")
-            block += emit(f"{tag}_{side}_sub", f"-imag(i(vsub{side}))/w")
-        return block
-
-    # merged, trim codes 0, 1, 2 and 4 on both banks
-    steps += ["alter vtopp acmag = 1", "alter vsubp acmag = 1",
-              "alter vtopn acmag = 1", "alter vsubn acmag = 1"]
-    for code in (0, 1, 2, 4):
-        for bank in ("128", "64"):
-            for bit in range(3):
-                steps.append(f"alter vt{bank}_{bit} dc = {corner.vdd if code >> bit & 1 else 0}")
-        steps.append("ac lin 1 {0:g} {0:g}".format(AC_FREQUENCY))
-        steps += read(f"merged{code}")
-    for bank in ("128", "64"):
-        for bit in range(3):
-            steps.append(f"alter vt{bank}_{bit} dc = 0")
-
-    # split, trim code 0: main top node, then the sub-DAC node
-    steps += ["alter vmrg dc = 0",
-              "alter vsubp acmag = 0", "alter vsubn acmag = 0",
-              "ac lin 1 {0:g} {0:g}".format(AC_FREQUENCY)]
-    steps += read("main")
-    steps += ["alter vtopp acmag = 0", "alter vtopn acmag = 0",
-              "alter vsubp acmag = 1", "alter vsubn acmag = 1",
-              "ac lin 1 {0:g} {0:g}".format(AC_FREQUENCY)]
-    steps += read("sub")
-    return "\n".join(lines) + "\n" + control(steps)
+TRIM_CODES = (0, 1, 2, 4)     # as in the weights deck
 
 
 def weights_figures(records):
@@ -251,7 +195,7 @@ def weights_figures(records):
         def row(tag):
             return values(records, [f"{tag}_{side}_{port}" for port in PLATE_PORTS])
 
-        merged = {code: row(f"merged{code}") for code in (0, 1, 2, 4)}
+        merged = {code: row(f"merged{code}") for code in TRIM_CODES}
         plates = merged[0]
         trim128 = np.array([merged[code][0] - plates[0] for code in (1, 2, 4)])
         trim64 = np.array([merged[code][1] - plates[1] for code in (1, 2, 4)])
@@ -277,13 +221,9 @@ def weights_figures(records):
 # ============================================================================
 # Deck 2: top-node charge outside the arrays
 # ============================================================================
-# Both open switches, the preamp with the latch in reset as its load, and the
-# wire loads, with each top node forced by a source that walks the whole grid
-# in one transient, one grid step at a time (0.5 ns ramp, 3 ns hold). The
-# charge is the integral of each source's current less the DC current that
-# flows at the same voltages, which a DC sweep of the same deck gives first,
-# so the result is the charge stored on the node. An AC capacitance grid was
-# tried first and took 48 s of CPU at typ, one operating point per point.
+# The charge deck walks both top nodes over the grid in one transient (0.5 ns
+# ramp, 3 ns hold a point) and sweeps the same grid at DC; the walk is written
+# here, because it follows the grid.
 
 CHARGE_RAMP = 0.5e-9
 CHARGE_HOLD = 3e-9
@@ -303,22 +243,7 @@ def charge_walk(size):
     return walk
 
 
-def comparator_load(lines):
-    lines += ["VCLKS clks  0 0",
-              "RCLK  clks  clk 50",
-              "XPRE  topp topn prep pren vdd 0 preamp",
-              "XLAT  prep pren clk outp outn vdd 0 latch",
-              "XWOP  outp 0 cparasitic c=5f",
-              "XWON  outn 0 cparasitic c=5f",
-              ".nodeset v(outp)=0 v(outn)={vdd}"]
-
-
-def pwl(times, levels):
-    pairs = " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, levels))
-    return f"pwl({pairs})"
-
-
-def charge_deck(header, netlist, corner):
+def charge_include(corner):
     grid = charge_grid(corner)
     walk = charge_walk(len(grid))
     times, top_p, top_n = [0.0], [grid[walk[0][0]]], [grid[walk[0][1]]]
@@ -328,30 +253,14 @@ def charge_deck(header, netlist, corner):
             times += [(k - 1) * period + CHARGE_HOLD + CHARGE_RAMP, k * period + CHARGE_HOLD]
             top_p += [grid[i]] * 2
             top_n += [grid[j]] * 2
-    stop = times[-1]
-
-    lines = [deck_head("top-node charge of switches and comparator", header, netlist),
-             "VDD   vdd   0 {vdd}",
-             "VINS  ins   0 {vcm}",
-             "RINP  ins   inp 1k",
-             "RINN  ins   inn 1k",
-             "VSMPS smps  0 0",
-             "RSMP  smps  sample 50",
-             f"VTOPP topp  0 {pwl(times, top_p)}",
-             f"VTOPN topn  0 {pwl(times, top_n)}",
-             "XSWP  inp topp sample vdd 0 sample_switch",
-             "XSWN  inn topn sample vdd 0 sample_switch",
-             "XWTP  topp 0 cparasitic c=3f",
-             "XWTN  topn 0 cparasitic c=3f"]
-    comparator_load(lines)
-    lines.append(".save v(topp) v(topn) vtopp#branch vtopn#branch")
-    low, high = grid[0], grid[-1]
-    steps = ["set wr_singlescale", "option numdgt=12",
-             f"dc vtopp {low:g} {high + 1e-6:g} {CHARGE_STEP:g} vtopn {low:g} {high + 1e-6:g} {CHARGE_STEP:g}",
-             "wrdata leak.txt v(topp) v(topn) vtopp#branch vtopn#branch",
-             *transient(stop),
-             "wrdata walk.txt v(topp) v(topn) vtopp#branch vtopn#branch"]
-    return "\n".join(lines) + "\n" + control(steps)
+    return generated("charge_walk.inc", [
+        f"* Serpentine walk over the top-node grid at VCM = {corner.vcm:g} V",
+        f"VTOPP topp  0 {pwl(times, top_p)}",
+        f"VTOPN topn  0 {pwl(times, top_n)}",
+        "",
+        "* DC sweep of the same grid (the high end has half a step of margin) and the walk's end",
+        f".csparam grid_low={grid[0]:g} grid_high={grid[-1] + CHARGE_STEP / 2:g} grid_step={CHARGE_STEP:g}",
+        f".csparam walk_stop={times[-1]:.6g}"])
 
 
 def read_columns(path, count):
@@ -424,11 +333,8 @@ def charge_figures(folder, corner):
     # the N table is indexed (this side, other side)
     qn = (charges["n"] - charges["n"][centre, centre]).T
 
-    # Both sides take the mean of the two tables. The walk crosses the diagonal
-    # in another direction for each side, and the preamp's slow settling there
-    # left 0.7 fC between the sides at equal inputs of 0.25 V even with nominal
-    # devices, which moved whole code groups. The preamp's mismatch is carried
-    # by the offset.
+    # Both sides take the mean, because the walk crosses the diagonal in another
+    # direction for each side; the preamp's mismatch is carried by the offset.
     mean = 0.5 * (qp + qn)
     return dict(grid=grid, p=mean, n=mean.copy())
 
@@ -436,12 +342,7 @@ def charge_figures(folder, corner):
 # ============================================================================
 # Deck 3: sampling switch
 # ============================================================================
-# One pair (XRP, XRN) gives the hold leakage from a DC sweep with SAMPLE low,
-# then the on-resistance in a transient: SAMPLE rises at 20 ns, the input pin
-# steps through the grid every 20 ns, and the top pin is forced 10 mV above it.
-# A second pair (XOP, XON) tracks each input through 1 kohm onto the array's
-# load for 60 ns and opens; the held voltage 20 ns later gives the charge left
-# on the load. The two pairs draw their own mismatch.
+# The switch deck's input steps, grids and read times are written here.
 
 RON_START  = 20e-9
 RON_STEP   = 20e-9
@@ -451,7 +352,7 @@ OPEN_FALL  = 65e-9
 OPEN_READ  = 85e-9
 
 
-def switch_deck(header, netlist, corner):
+def switch_include():
     ron_times, ron_levels = [], []
     for k, level in enumerate(RON_INPUTS):
         begin = 0.0 if k == 0 else RON_START + k * RON_STEP
@@ -465,53 +366,30 @@ def switch_deck(header, netlist, corner):
         open_levels += [level, level]
         sample_times += [begin + OPEN_RISE, begin + OPEN_RISE + 0.2e-9,
                          begin + OPEN_FALL, begin + OPEN_FALL + 0.2e-9]
-        sample_levels += [0.0, corner.vdd, corner.vdd, 0.0]
-    stop = len(OPEN_INPUTS) * OPEN_CYCLE
+        sample_levels += [0.0, "{vdd}", "{vdd}", 0.0]
     topr_levels = [v + RON_DELTA for v in ron_levels]
-
-    lines = [deck_head("sampling switch on-resistance, hold leakage and opening charge",
-                       header, netlist),
-             "VDD   vdd   0 {vdd}",
-             "* On-resistance and leakage pair, pins forced",
-             f"VINR  inr   0 dc 0.5 {pwl(ron_times, ron_levels)}",
-             f"VTOPR topr  0 dc 0.5 {pwl(ron_times, topr_levels)}",
-             "VAMPP topr  toprp 0",
-             "VAMPN topr  toprn 0",
-             f"VSMR  smrs  0 dc 0 pulse(0 {{vdd}} {RON_START:g} 200p 200p 1 2)",
-             "RSMR  smrs  smr 50",
-             "XRP   inr toprp smr vdd 0 sample_switch",
-             "XRN   inr toprn smr vdd 0 sample_switch",
-             "* Opening pair on the array's load",
-             f"VINO  ino   0 {pwl(open_times, open_levels)}",
-             "RINOP ino   inop 1k",
-             "RINON ino   inon 1k",
-             f"VSMO  smos  0 {pwl(sample_times, sample_levels)}",
-             "RSMO  smos  smo 50",
-             "XOP   inop topop smo vdd 0 sample_switch",
-             "XON   inon topon smo vdd 0 sample_switch",
-             f"XLOP  topop 0 cparasitic c={ARRAY_LOAD + WIRE_LOAD:g}",
-             f"XLON  topon 0 cparasitic c={ARRAY_LOAD + WIRE_LOAD:g}",
-             ".save v(topr) v(inr) v(topop) v(topon) vampp#branch vampn#branch"]
-
-    low, high = LEAK_TOPS[0], LEAK_TOPS[-1]
-    step = LEAK_TOPS[1] - LEAK_TOPS[0]
-    istep = LEAK_INPUTS[1] - LEAK_INPUTS[0]
-    steps = ["set wr_singlescale", "option numdgt=12",
-             f"dc vtopr {low:g} {high + 1e-6:g} {step:g} vinr {LEAK_INPUTS[0]:g} "
-             f"{LEAK_INPUTS[-1] + 1e-6:g} {istep:g}",
-             "wrdata leak.txt v(topr) v(inr) vampp#branch vampn#branch",
-             *transient(stop)]
-    for k in range(len(RON_INPUTS)):
-        at = RON_START + (k + 1) * RON_STEP - 1e-9
-        for side in "pn":
-            steps += measure("tran", f"ir{side}", f"find vamp{side}#branch at={at:.6g}")
-            steps += emit(f"ron_{side}_{k}", f"{RON_DELTA:g}/ir{side}")
-    for k in range(len(OPEN_INPUTS)):
-        at = k * OPEN_CYCLE + OPEN_READ
-        for side in "pn":
-            steps += measure("tran", f"held{side}", f"find v(topo{side}) at={at:.6g}")
-            steps += emit(f"held_{side}_{k}", f"held{side}")
-    return "\n".join(lines) + "\n" + control(steps)
+    leak_top_step = LEAK_TOPS[1] - LEAK_TOPS[0]
+    leak_in_step = LEAK_INPUTS[1] - LEAK_INPUTS[0]
+    return generated("switch_steps.inc", [
+        "* On-resistance pair: input steps, top pin forced above each",
+        f"VINR  inr   0 dc 0.5 {pwl(ron_times, ron_levels)}",
+        f"VTOPR topr  0 dc 0.5 {pwl(ron_times, topr_levels)}",
+        f".param ron_start={RON_START:g}",
+        f".csparam ron_start={RON_START:g} ron_step={RON_STEP:g} ron_count={len(RON_INPUTS)} "
+        f"ron_delta={RON_DELTA:g}",
+        "",
+        "* Opening pair: one track and opening a cycle for each input",
+        f"VINO  ino   0 {pwl(open_times, open_levels)}",
+        f"VSMO  smos  0 {pwl(sample_times, sample_levels)}",
+        f".param load={ARRAY_LOAD + WIRE_LOAD:g}",
+        f".csparam open_cycle={OPEN_CYCLE:g} open_read={OPEN_READ:g} open_count={len(OPEN_INPUTS)} "
+        f"switch_stop={len(OPEN_INPUTS) * OPEN_CYCLE:.6g}",
+        "",
+        "* Leakage grid, held top pin against input (the high ends have half a step of margin)",
+        f".csparam leak_top_low={LEAK_TOPS[0]:g} leak_top_high={LEAK_TOPS[-1] + leak_top_step / 2:g} "
+        f"leak_top_step={leak_top_step:g}",
+        f".csparam leak_in_low={LEAK_INPUTS[0]:g} leak_in_high={LEAK_INPUTS[-1] + leak_in_step / 2:g} "
+        f"leak_in_step={leak_in_step:g}"])
 
 
 def switch_figures(records, folder):
@@ -539,74 +417,8 @@ def switch_figures(records, folder):
 # ============================================================================
 # Deck 4: comparator offset and noise
 # ============================================================================
-# The offset is found by a binary search of one clock period each, preamp and
-# latch together, with the inputs on the array's load behind 1 kohm. Sources
-# are altered between runs and the deck is never re-parsed (no alterparam or
-# reset), so every run sees the same mismatch draw. The noise deck is the noise testbench itself with the cells of this
-# run in place of its includes.
-
-def offset_deck(header, netlist, corner):
-    load = ARRAY_LOAD + WIRE_LOAD
-    lines = [deck_head("comparator offset at two common modes", header, netlist),
-             "VDD   vdd   0 {vdd}",
-             "VINP  inp0  0 {vcm}",
-             "VINN  inn0  0 {vcm}",
-             "RINP  inp0  topp 1k",
-             "RINN  inn0  topn 1k",
-             f"XLDP  topp 0 cparasitic c={load:g}",
-             f"XLDN  topn 0 cparasitic c={load:g}",
-             "VCLKS clks  0 pulse(0 {vdd} 31.25n 200p 200p 31.05n 62.5n)",
-             "RCLK  clks  clk 50",
-             "XPRE  topp topn prep pren vdd 0 preamp",
-             "XLAT  prep pren clk outp outn vdd 0 latch",
-             "XWOP  outp 0 cparasitic c=5f",
-             "XWON  outn 0 cparasitic c=5f",
-             ".nodeset v(outp)=0 v(outn)={vdd}",
-             ".save v(outp) v(outn)"]
-
-    def decide(level, difference, name):
-        return [f"alter vinp dc = {level:g} + {difference}/2",
-                f"alter vinn dc = {level:g} - {difference}/2",
-                *transient(62e-9),
-                *measure("tran", "outp_end", "find v(outp) at=61n"),
-                *measure("tran", "outn_end", "find v(outn) at=61n"),
-                "let decision = outp_end - outn_end",
-                "set decision = \"$&decision\"",
-                "setplot const",
-                f"let {name} = $decision",
-                f"if abs({name}) < 0.5",
-                f"  echo \"offset: no decision\"",
-                f"  let {name} = 0/0",
-                "end"]
-
-    steps = []
-    for index, level in enumerate(OFFSET_LEVELS):
-        steps += decide(level, OFFSET_SPAN, f"ends_high_{index}")
-        steps += decide(level, -OFFSET_SPAN, f"ends_low_{index}")
-        steps += emit(f"window_high_{index}", f"ends_high_{index}")
-        steps += emit(f"window_low_{index}", f"ends_low_{index}")
-        steps += [f"let low = {-OFFSET_SPAN:g}", f"let high = {OFFSET_SPAN:g}",
-                  f"repeat {OFFSET_HALVING}",
-                  "  let middle = (low + high)/2",
-                  *("  " + line for line in decide(level, "$&middle", "difference")),
-                  "  if difference > 0",
-                  "    let high = middle",
-                  "  else",
-                  "    let low = middle",
-                  "  end",
-                  "end"]
-        steps += emit(f"offset_{index}", "(low + high)/2")
-    return "\n".join(lines) + "\n" + control(steps)
-
-
-def noise_deck(header, netlist, corner):
-    text = (ROOT / "bench/noise.sp").read_text()
-    body = [line for line in text.splitlines()[1:] if not line.lower().startswith(".include ../circuit")]
-    deck = deck_head("comparator input-referred noise estimate", header, netlist) + "\n".join(body) + "\n"
-    if "input_noise_uv" not in deck:
-        raise BlockError("bench/noise.sp no longer prints input_noise_uv")
-    return deck
-
+# The noise deck is the noise testbench itself with the cells of this run in
+# place of its includes.
 
 NOISE_LINE = re.compile(r"^input_noise_uv\s*=\s*(\S+)\s*$", re.MULTILINE)
 
@@ -635,114 +447,17 @@ def offset_figures(records):
 # ============================================================================
 # Deck 5: plate drivers, settling and VCM leakage
 # ============================================================================
-# Both merged arrays at trim code 4 with their 18 drivers, the open switches
-# and the comparator (latch in reset) on the top nodes, VREF and VCM through
-# their source impedances. The top plates start 0.13 V either side of VCM and
-# the moves of steps 2 to 4 follow 70 ns apart: the whole P side to ground, P
-# C128 back to VCM, N C64 to VREF. Each is read at the next latch edge
-# (31.25 ns) and at the end of its 70 ns, where it has settled, so the residue
-# holds no DC sag of VCM (the model takes that from the VCM leakage). Steps 5
-# to 10 take the C64 figure, because every smaller plate has a VCM switch at
-# least as wide for its capacitance, and a run of their own cost 9 s of CPU
-# more for residues under 1e-4.
-
-SETTLE_FIRST = 20e-9
-MOVES = (("p", None), ("p", 0), ("n", 1))
-RESIDUE_STEPS = 9
-
-
-def settle_deck(header, netlist, corner):
-    edge = 200e-12
-    controls = {(side, kind, plate): [] for side in "pn" for kind in ("up", "dn")
-                for plate in range(len(PLATES))}
-    for step, (side, plate) in enumerate(MOVES):
-        at = SETTLE_FIRST + step * SETTLE_SPACING
-        if plate is None:
-            for each in range(len(PLATES)):
-                controls[(side, "dn", each)].append((at, 1))
-        elif side == "p":
-            controls[(side, "dn", plate)].append((at, 0))
-        else:
-            controls[(side, "up", plate)].append((at, 1))
-    stop = SETTLE_FIRST + len(MOVES) * SETTLE_SPACING
-
-    lines = [deck_head("plate driver settling with both arrays", header, netlist),
-             "VDD   vdd   0 {vdd}",
-             "VREFS vrefs 0 {vref}",
-             "RREF  vrefs vref 100",
-             "VCMS  vcms  0 {vcm}",
-             "RCM   vcms  vcm 1k",
-             "XDCM  vcm   0 cap_cmim w=44u l=44u",
-             "VHI   hi    0 {vdd}",
-             "VLO   lo    0 0",
-             "VINPS inps  0 {vcm + 0.13}",
-             "VINNS inns  0 {vcm - 0.13}",
-             "RINP  inps  inp 1k",
-             "RINN  inns  inn 1k",
-             "VSMPS smps  0 0",
-             "RSMP  smps  sample 50",
-             "XSWP  inp topp sample vdd 0 sample_switch",
-             "XSWN  inn topn sample vdd 0 sample_switch",
-             "XWTP  topp 0 cparasitic c=3f",
-             "XWTN  topn 0 cparasitic c=3f"]
-    comparator_load(lines)
-    for (side, kind, plate), changes in controls.items():
-        name = f"{side}{kind}{plate}"
-        if not changes:
-            lines.append(f"V{name.upper()} {name} 0 0")
-            continue
-        times, levels, level = [0.0], [0.0], 0.0
-        for at, state in changes:
-            times += [at, at + edge]
-            levels += [level, state * corner.vdd]
-            level = state * corner.vdd
-        lines.append(f"V{name.upper()} {name} 0 {pwl(times, levels)}")
-    for side in "pn":
-        for plate, width in enumerate(PLATE_WIDTHS):
-            lines.append(f"XD{side.upper()}{plate} {side}up{plate} {side}dn{plate} "
-                         f"{side}{PLATE_PORTS[plate]} vref vcm vdd 0 plate_driver wcm={width}")
-        plates = " ".join(f"{side}{port}" for port in PLATE_PORTS)
-        lines.append(f"XA{side.upper()} top{side} {plates} hi lo lo hi lo lo hi vdd 0 cap_array")
-    lines += [".ic v(topp)={vcm + 0.13} v(topn)={vcm - 0.13} v(xap.sub)={vcm + 0.13} v(xan.sub)={vcm - 0.13}",
-              ".save v(topp) v(topn)"]
-
-    steps = [*transient(stop), "let top_difference = v(topp) - v(topn)"]
-    for step in range(len(MOVES)):
-        at = SETTLE_FIRST + step * SETTLE_SPACING
-        for tag, when in (("before", at - 1e-9), ("edge", at + LATCH_DELAY),
-                          ("settled", at + SETTLE_SPACING - 1e-9)):
-            steps += measure("tran", f"{tag}_value", f"find top_difference at={when:.6g}")
-            steps += emit(f"{tag}_{step}", f"{tag}_value")
-    return "\n".join(lines) + "\n" + control(steps)
-
 
 def settle_figures(records):
     residue = []
-    for step in range(len(MOVES)):
+    for step in range(SETTLE_MOVES):
         before, edge, settled = values(records, [f"{tag}_{step}" for tag in ("before", "edge", "settled")])
         move = settled - before
         if abs(move) < 1e-4:
             raise BlockError(f"settle: step {step + 2} moved the top plates by only {move:.2e} V")
         residue.append((edge - settled) / move)
-    residue += [residue[-1]] * (RESIDUE_STEPS - len(MOVES))
+    residue += [residue[-1]] * (RESIDUE_STEPS - SETTLE_MOVES)
     return np.array(residue)
-
-
-def vcm_leak_deck(header, netlist, corner):
-    lines = [deck_head("VCM leakage of the plate drivers", header, netlist),
-             "VDD   vdd   0 {vdd}",
-             "VREF  vref  0 {vref}",
-             "VCM   vcm   0 {vcm}",
-             "VUP   up    0 0",
-             "VDN   dn    0 {vdd}"]
-    for plate, width in enumerate(PLATE_WIDTHS):
-        lines += [f"VAM{plate} vcm cm{plate} 0",
-                  f"XD{plate} up dn plate{plate} vref cm{plate} vdd 0 plate_driver wcm={width}"]
-    steps = ["op"]
-    steps += [line for plate in range(len(PLATES)) for line in emit(f"ground_{plate}", f"i(vam{plate})")]
-    steps += ["alter vdn dc = 0", f"alter vup dc = {corner.vdd:g}", "op"]
-    steps += [line for plate in range(len(PLATES)) for line in emit(f"vref_{plate}", f"i(vam{plate})")]
-    return "\n".join(lines) + "\n" + control(steps)
 
 
 def vcm_leak_figures(records):
@@ -755,15 +470,7 @@ def vcm_leak_figures(records):
 # Whole set
 # ============================================================================
 
-DECKS = (
-    ("weights",  weights_deck),
-    ("charge",   charge_deck),
-    ("switch",   switch_deck),
-    ("offset",   offset_deck),
-    ("noise",    noise_deck),
-    ("settle",   settle_deck),
-    ("vcm_leak", vcm_leak_deck),
-)
+DECKS = ("weights", "charge", "switch", "offset", "noise", "settle", "vcm_leak")
 
 
 def array_origin(netlist):
@@ -782,8 +489,11 @@ def extract(folder, header, netlist, corner):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    setup = SETUP.format(header=header, netlist=netlist, widths=PLATE_WIDTHS)
+    includes = {"charge": {"charge_walk.inc": charge_include(corner)},
+                "switch": {"switch_steps.inc": switch_include()}}
     cpu = {}
-    logs = {name: run_deck(folder, name, build(header, netlist, corner), cpu) for name, build in DECKS}
+    logs = {name: run_deck(folder, name, setup, includes.get(name, {}), cpu) for name in DECKS}
     print(f"blocks: total      {sum(cpu.values()):6.2f} s CPU", file=sys.stderr)
 
     arrays = weights_figures(read_records(logs["weights"]))
@@ -881,7 +591,20 @@ def summary(parameters):
     return lines
 
 
+NOMINAL = Corner(vdd=1.2, vref=1.0, vcm=0.5, temp=27.0, name="typ")
+
+
+def write_includes(folder, corner=NOMINAL):
+    """The grid includes of the decks, as a hand run in model/decks reads them."""
+    folder = Path(folder)
+    (folder / "charge_walk.inc").write_text(charge_include(corner))
+    (folder / "switch_steps.inc").write_text(switch_include())
+
+
 def main():
+    if sys.argv[1:2] == ["--includes"]:
+        write_includes(sys.argv[2] if len(sys.argv) > 2 else DECKS_FOLDER)
+        return
     try:
         parameters = from_environment()
     except BlockError as error:

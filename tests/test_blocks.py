@@ -87,8 +87,34 @@ def test_short_wrdata_file_raises(tmp_path):
 
 def test_settle_rejects_a_move_that_did_not_happen():
     records = {}
-    for step in range(len(blocks.MOVES)):
+    for step in range(blocks.SETTLE_MOVES):
         records.update({f"rec_before_{step}": 0.26, f"rec_edge_{step}": 0.26,
                         f"rec_settled_{step}": 0.26})
     with pytest.raises(blocks.BlockError):
         blocks.settle_figures(records)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def test_committed_grid_includes_are_current(tmp_path):
+    blocks.write_includes(tmp_path)
+    for name in ("charge_walk.inc", "switch_steps.inc"):
+        assert (tmp_path / name).read_text() == (blocks.DECKS_FOLDER / name).read_text(), name
+
+
+def test_decks_hold_the_settings_that_the_parsing_assumes():
+    offset = (blocks.DECKS_FOLDER / "offset.sp").read_text()
+    assert f"let span = {blocks.OFFSET_SPAN:g}" in offset
+    assert "foreach level " + " ".join(f"{level:g}" for level in blocks.OFFSET_LEVELS) in offset
+    weights = (blocks.DECKS_FOLDER / "weights.sp").read_text()
+    assert "foreach code " + " ".join(str(code) for code in blocks.TRIM_CODES) in weights
+
+
+def test_every_deck_has_a_title_and_includes_its_setup():
+    for name in blocks.DECKS:
+        lines = blocks.deck_source(name).splitlines()
+        assert lines[0].startswith("escmerge "), name
+        assert ".include setup.inc" in lines, name
+        assert not any(line.lower().startswith(".include ../circuit") for line in lines), name

@@ -45,4 +45,4 @@ At ff_cold_high hold now reads 0.009 LSB and convert 5.5 LSB, with a VCM deviati
 
 ## Again at slow_hot on the extracted array
 
-The clean-clone CI run after the array was drawn lost dc8, dc10 and dc10_2msps at slow_hot: ngspice's gmin and source stepping failed again and again at the operating point, and the transient then stopped with `Too many iterations without convergence` before its first time point, after about 680 s of CPU each. A scratch copy of the dc8 deck at slow_hot ran through with the same `.ic` on both sub-DAC nodes that convert had (codes 36 172 308 440 580 712 848 984), with and without the fixture's `rshunt=1e12`, and failed as before without it. The `.ic` therefore moved from convert into the converter fixture, so every whole-converter testbench starts its sub-DAC nodes at VCM.
+The clean-clone CI run after the array was drawn lost dc8, dc10 and dc10_2msps at slow_hot: ngspice's gmin and source stepping failed again and again at the operating point, and the transient then stopped with `Too many iterations without convergence` before its first time point, after about 680 s of CPU each. A scratch copy of the dc8 deck at slow_hot ran through with the same `.ic` on both sub-DAC nodes that convert had (codes 36 172 308 440 580 712 848 984), with and without the fixture's `rshunt=1e12`, and failed as before without it. The `.ic` therefore moved from convert into the converter fixture, so every whole-converter testbench starts its sub-DAC nodes at VCM. Under `uic` (the startup testbench) the condition only starts the two 32 fF sub-DAC nodes at VCM.

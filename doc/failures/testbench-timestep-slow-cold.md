@@ -8,4 +8,4 @@ Cause: ngspice lowers the truncation-error tolerance trtol from 7 to 1 whenever 
 
 ## Again on the extracted array
 
-With reltol at 1e-4 and the extracted array, dc_768 at slow_cold stopped with `Timestep too small` at 6.07 us, at a latch edge of the seventh conversion (`signoff sim signoff/escmerge.toml dc_768 --corner slow_cold`, the array before its merging switch was narrowed). A second run after the merging switch was narrowed ran through, so the stop again depends on the history of the time step. On a scratch copy of the stopped deck, `abstol=1e-10` stopped earlier (4.21 us, at node vref), and `rshunt=1e12` ran through with the same codes for the five conversions that the stopped run had made. A scratch copy of dc_768 at typ with eight inputs 0.25 mV apart through 767/768 read the same eight codes with and without `rshunt=1e12`. The converter fixture now sets it for every whole-converter testbench.
+With reltol at 1e-4 and the extracted array, dc_768 at slow_cold stopped with `Timestep too small` at 6.07 us, at a latch edge of the seventh conversion (`signoff sim signoff/escmerge.toml dc_768 --corner slow_cold`, the array before its merging switch was narrowed). A second run after the merging switch was narrowed ran through, so the stop again depends on the history of the time step. On a scratch copy of the stopped deck, `abstol=1e-10` stopped earlier (4.21 us, at node vref), and `rshunt=1e12` ran through with the same codes for the five conversions that the stopped run had made. A scratch copy of dc_768 at typ with eight inputs 0.25 mV apart through 767/768 read the same eight codes with and without `rshunt=1e12`. The converter fixture now sets it for every whole-converter testbench. It gives the held top plates a DC path of 0.5 pA at 0.5 V, under 1 uV of droop on 2 pF over a conversion.
