@@ -6,6 +6,7 @@ escmerge sampling switch hold droop
 .include ../circuit/sample_switch.spice
 .include ../circuit/cap_array.spice
 .include ../circuit/plate_driver.spice
+.include $ROOT/bench/plate_widths.inc
 
 * Case set by the control block: DC input and whether step 2 drops the main DAC
 * The switch opens at 1.2503 us. The droop is read from 1.32 us, after the last plate
@@ -19,7 +20,6 @@ VREFS vrefs 0 {vref}
 RREF  vrefs vref 100
 VCMS  vcms  0 {vcm}
 RCM   vcms  vcm 1k
-XDCM  vcm   0 cap_cmim w=44u l=44u                 $ 3 pF, the most VCM may carry
 
 * Input through 1 kohm
 VIN   src   0 {vin}
@@ -36,15 +36,15 @@ VDN   dn    0 pwl(0 0 {tmove} 0 {tmove+200p} {vdd*step})
 
 XSW   in top sample vdd 0 sample_switch
 XA    top b128 b64 b32 b16 b8 b4 b2 bd1 bd0 hi lo lo hi lo lo hi vdd 0 cap_array
-XD128 lo dn b128 vref vcm vdd 0 plate_driver wcm=8u
-XD64  lo dn b64  vref vcm vdd 0 plate_driver wcm=4u
-XD32  lo dn b32  vref vcm vdd 0 plate_driver wcm=2u
-XD16  lo dn b16  vref vcm vdd 0 plate_driver wcm=1u
-XD8   lo dn b8   vref vcm vdd 0 plate_driver wcm=0.5u
-XD4   lo dn b4   vref vcm vdd 0 plate_driver wcm=0.3u
-XD2   lo dn b2   vref vcm vdd 0 plate_driver wcm=0.3u
-XDD1  lo dn bd1  vref vcm vdd 0 plate_driver wcm=0.3u
-XDD0  lo dn bd0  vref vcm vdd 0 plate_driver wcm=0.3u
+XD128 lo dn b128 vref vcm vdd 0 plate_driver wcm={wcm128}
+XD64  lo dn b64  vref vcm vdd 0 plate_driver wcm={wcm64}
+XD32  lo dn b32  vref vcm vdd 0 plate_driver wcm={wcm32}
+XD16  lo dn b16  vref vcm vdd 0 plate_driver wcm={wcm16}
+XD8   lo dn b8   vref vcm vdd 0 plate_driver wcm={wcm8}
+XD4   lo dn b4   vref vcm vdd 0 plate_driver wcm={wcm4}
+XD2   lo dn b2   vref vcm vdd 0 plate_driver wcm={wcm2}
+XDD1  lo dn bd1  vref vcm vdd 0 plate_driver wcm={wcmd1}
+XDD0  lo dn bd0  vref vcm vdd 0 plate_driver wcm={wcmd0}
 
 * Comparator input, estimated
 XL    top 0 cparasitic c=10f

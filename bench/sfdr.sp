@@ -6,6 +6,7 @@ escmerge sampling switch SFDR and stress
 .include ../circuit/sample_switch.spice
 .include ../circuit/cap_array.spice
 .include ../circuit/plate_driver.spice
+.include $ROOT/bench/plate_widths.inc
 
 * fin = 31/64 MHz, 0.95 V differential peak
 .param fin=484375 amp=0.475 ramp=0
@@ -17,7 +18,6 @@ VREFS vrefs 0 {vref}
 RREF  vrefs vref 100
 VCMS  vcms  0 {vcm}
 RCM   vcms  vcm 1k
-XDCM  vcm   0 cap_cmim w=44u l=44u                 $ 3 pF, the most VCM may carry
 
 * Inputs through 1 kohm
 * The second run sets amp to 0 and ramp to 1, so INP sweeps -0.1 V to VDD and INN the reverse.
@@ -45,24 +45,24 @@ XAP topp bp128 bp64 bp32 bp16 bp8 bp4 bp2 bpd1 bpd0 hi lo lo hi lo lo hi vdd 0 c
 XAN topn bn128 bn64 bn32 bn16 bn8 bn4 bn2 bnd1 bnd0 hi lo lo hi lo lo hi vdd 0 cap_array
 
 * Bottom plates held at VCM (code 00)
-XDP128 lo lo bp128 vref vcm vdd 0 plate_driver wcm=8u
-XDP64  lo lo bp64  vref vcm vdd 0 plate_driver wcm=4u
-XDP32  lo lo bp32  vref vcm vdd 0 plate_driver wcm=2u
-XDP16  lo lo bp16  vref vcm vdd 0 plate_driver wcm=1u
-XDP8   lo lo bp8   vref vcm vdd 0 plate_driver wcm=0.5u
-XDP4   lo lo bp4   vref vcm vdd 0 plate_driver wcm=0.3u
-XDP2   lo lo bp2   vref vcm vdd 0 plate_driver wcm=0.3u
-XDPD1  lo lo bpd1  vref vcm vdd 0 plate_driver wcm=0.3u
-XDPD0  lo lo bpd0  vref vcm vdd 0 plate_driver wcm=0.3u
-XDN128 lo lo bn128 vref vcm vdd 0 plate_driver wcm=8u
-XDN64  lo lo bn64  vref vcm vdd 0 plate_driver wcm=4u
-XDN32  lo lo bn32  vref vcm vdd 0 plate_driver wcm=2u
-XDN16  lo lo bn16  vref vcm vdd 0 plate_driver wcm=1u
-XDN8   lo lo bn8   vref vcm vdd 0 plate_driver wcm=0.5u
-XDN4   lo lo bn4   vref vcm vdd 0 plate_driver wcm=0.3u
-XDN2   lo lo bn2   vref vcm vdd 0 plate_driver wcm=0.3u
-XDND1  lo lo bnd1  vref vcm vdd 0 plate_driver wcm=0.3u
-XDND0  lo lo bnd0  vref vcm vdd 0 plate_driver wcm=0.3u
+XDP128 lo lo bp128 vref vcm vdd 0 plate_driver wcm={wcm128}
+XDP64  lo lo bp64  vref vcm vdd 0 plate_driver wcm={wcm64}
+XDP32  lo lo bp32  vref vcm vdd 0 plate_driver wcm={wcm32}
+XDP16  lo lo bp16  vref vcm vdd 0 plate_driver wcm={wcm16}
+XDP8   lo lo bp8   vref vcm vdd 0 plate_driver wcm={wcm8}
+XDP4   lo lo bp4   vref vcm vdd 0 plate_driver wcm={wcm4}
+XDP2   lo lo bp2   vref vcm vdd 0 plate_driver wcm={wcm2}
+XDPD1  lo lo bpd1  vref vcm vdd 0 plate_driver wcm={wcmd1}
+XDPD0  lo lo bpd0  vref vcm vdd 0 plate_driver wcm={wcmd0}
+XDN128 lo lo bn128 vref vcm vdd 0 plate_driver wcm={wcm128}
+XDN64  lo lo bn64  vref vcm vdd 0 plate_driver wcm={wcm64}
+XDN32  lo lo bn32  vref vcm vdd 0 plate_driver wcm={wcm32}
+XDN16  lo lo bn16  vref vcm vdd 0 plate_driver wcm={wcm16}
+XDN8   lo lo bn8   vref vcm vdd 0 plate_driver wcm={wcm8}
+XDN4   lo lo bn4   vref vcm vdd 0 plate_driver wcm={wcm4}
+XDN2   lo lo bn2   vref vcm vdd 0 plate_driver wcm={wcm2}
+XDND1  lo lo bnd1  vref vcm vdd 0 plate_driver wcm={wcmd1}
+XDND0  lo lo bnd0  vref vcm vdd 0 plate_driver wcm={wcmd0}
 
 * Comparator input, estimated
 XLP topp 0 cparasitic c=10f

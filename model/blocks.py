@@ -47,8 +47,7 @@ LEAK_INPUTS    = np.round(np.arange(0.0, 1.001, 0.25), 3)
 LEAK_TOPS      = np.round(np.arange(-0.1, 1.101, 0.1), 3)
 OFFSET_LEVELS  = (0.25, 0.55)  # as in the offset deck
 OFFSET_SPAN    = 0.02
-SETTLE_MOVES   = 3            # moves that the settle deck reads, from step 2
-RESIDUE_STEPS  = 9
+RESIDUE_STEPS  = 9            # moves of steps 2 to 10, each read by the settle deck
 
 
 class BlockError(RuntimeError):
@@ -450,13 +449,13 @@ def offset_figures(records):
 
 def settle_figures(records):
     residue = []
-    for step in range(SETTLE_MOVES):
+    for step in range(RESIDUE_STEPS):
         before, edge, settled = values(records, [f"{tag}_{step}" for tag in ("before", "edge", "settled")])
         move = settled - before
         if abs(move) < 1e-4:
             raise BlockError(f"settle: step {step + 2} moved the top plates by only {move:.2e} V")
-        residue.append((edge - settled) / move)
-    residue += [residue[-1]] * (RESIDUE_STEPS - SETTLE_MOVES)
+        # still to come at the edge, so an overshoot reads negative
+        residue.append((settled - edge) / move)
     return np.array(residue)
 
 
@@ -531,7 +530,7 @@ def extract(folder, header, netlist, corner):
         "leak": "switch deck, DC sweep with SAMPLE low, schematic",
         "offset": "offset deck, binary search to 20 uV, preamp and latch schematic",
         "noise": "noise deck, bench/noise.sp estimate, preamp and latch schematic",
-        "residue": f"settle deck, steps 2 to 4 simulated, C64 figure for steps 5 to 10, {origin}",
+        "residue": f"settle deck, the move of each step from 2 to 10 at its next latch edge, {origin}",
         "vcm_leak_ground": "vcm_leak deck, DC operating point, plate at ground, schematic",
         "vcm_leak_vref": "vcm_leak deck, DC operating point, plate at VREF, schematic",
     }
@@ -584,7 +583,7 @@ def summary(parameters):
         f"unit_ff         = {unit * 1e15:.3f}",
         f"offset_uv       = {' '.join(f'{o * 1e6:.1f}' for o in comparator.offset)}",
         f"noise_uv        = {comparator.noise * 1e6:.1f}",
-        f"residue         = {' '.join(f'{r:.2e}' for r in drivers.residue)}",
+        *(f"residue_step{step:<3d}  = {r:.2e}" for step, r in enumerate(drivers.residue, 2)),
         f"vcm_ground_na   = {' '.join(f'{i * 1e9:.3f}' for i in drivers.vcm_leak_ground)}",
         f"vcm_vref_na     = {' '.join(f'{i * 1e9:.4f}' for i in drivers.vcm_leak_vref)}",
     ]

@@ -72,7 +72,8 @@ class Drivers:
     """Plate drivers, references and their settling."""
 
     # fraction of a move still to settle at the next latch edge, for the
-    # moves of steps 2 to 10 (step 2 is the whole H side)
+    # moves of steps 2 to 10 (step 2 is the whole H side); negative where the
+    # node overshoots its settled value
     residue: np.ndarray
     # current that each plate's driver draws from VCM with its plate at
     # ground and at VREF (VCM switch off), positive out of VCM

@@ -87,7 +87,7 @@ def test_short_wrdata_file_raises(tmp_path):
 
 def test_settle_rejects_a_move_that_did_not_happen():
     records = {}
-    for step in range(blocks.SETTLE_MOVES):
+    for step in range(blocks.RESIDUE_STEPS):
         records.update({f"rec_before_{step}": 0.26, f"rec_edge_{step}": 0.26,
                         f"rec_settled_{step}": 0.26})
     with pytest.raises(blocks.BlockError):
@@ -118,3 +118,15 @@ def test_every_deck_has_a_title_and_includes_its_setup():
         assert lines[0].startswith("escmerge "), name
         assert ".include setup.inc" in lines, name
         assert not any(line.lower().startswith(".include ../circuit") for line in lines), name
+
+
+def test_settle_residue_is_positive_for_a_lag_and_negative_for_an_overshoot():
+    records = {}
+    for step in range(blocks.RESIDUE_STEPS):
+        move = 0.1 if step % 2 else -0.1
+        late = 1e-3 if step == 0 else -1e-3
+        records.update({f"rec_before_{step}": 0.0, f"rec_settled_{step}": move,
+                        f"rec_edge_{step}": move - late * move})
+    residue = blocks.settle_figures(records)
+    assert residue[0] == pytest.approx(1e-3)
+    assert residue[1:] == pytest.approx(np.full(blocks.RESIDUE_STEPS - 1, -1e-3))

@@ -83,6 +83,18 @@ def test_trim_word_moves_the_weight_of_c128():
         model.convert(*differential(VDIFF), trim128=8)
 
 
+def test_a_lagging_move_is_seen_short_of_its_end():
+    # +0.3 V reads 665 (bit 8 clear). With half of step 2's drop still to come
+    # at the latch edge, P looks 0.25 V higher at comparison 2 and bit 8 sets;
+    # an overshoot of the same size keeps it clear.
+    parameters = ideal()
+    assert Converter(parameters).convert(*differential(0.3)) == 665
+    parameters.drivers.residue = np.array([0.5, 0, 0, 0, 0, 0, 0, 0, 0])
+    assert Converter(parameters).convert(*differential(0.3)) >= 768
+    parameters.drivers.residue = np.array([-0.5, 0, 0, 0, 0, 0, 0, 0, 0])
+    assert Converter(parameters).convert(*differential(0.3)) & 256 == 0
+
+
 # ============================================================================
 # Merging orders
 # ============================================================================
