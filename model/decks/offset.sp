@@ -67,18 +67,23 @@ foreach level 0.25 0.55
     set decision = "$&decision"
     setplot const
     let decision = $decision
+
+    * A window end without a full decision leaves its record out, which fails
+    * the deck. Inside the search such a trial goes by the sign of the outputs.
     if abs(decision) < 0.5
       echo "offset: no decision"
-      let decision = 0/0
     end
-
     if trial = 0
-      let rec_window_high_{$&index} = decision
-      print rec_window_high_{$&index}
+      if abs(decision) >= 0.5
+        let rec_window_high_{$&index} = decision
+        print rec_window_high_{$&index}
+      end
     else
       if trial = 1
-        let rec_window_low_{$&index} = decision
-        print rec_window_low_{$&index}
+        if abs(decision) >= 0.5
+          let rec_window_low_{$&index} = decision
+          print rec_window_low_{$&index}
+        end
       else
         if decision > 0
           let high = difference
