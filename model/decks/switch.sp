@@ -27,6 +27,11 @@ XRN   inr toprn smr vdd 0 sample_switch
 * Opening pair on the array's load
 RINOP ino   inop 1k
 RINON ino   inon 1k
+* Input routing to the pin, estimated. Without it the input node has only the
+* switch junctions behind 1 kohm, and the transient stopped there when the
+* bootstrap loop snapped on late at slow_cold.
+XWIP  inop  0 cparasitic c=5f
+XWIN  inon  0 cparasitic c=5f
 RSMO  smos  smo 50
 XOP   inop topop smo vdd 0 sample_switch
 XON   inon topon smo vdd 0 sample_switch
