@@ -28,8 +28,8 @@ def main():
         sys.exit(f"dc10: {missing} not set")
 
     deck = dcrun.write_deck(folder, header, netlist, "dc10", "escmerge DC-input set, 10-bit",
-                            [".param tclk=62.5n res8=0", ".param trim128=4 trim64=4",
-                             f".include {dcrun.ROOT / 'bench/dcinputs.inc'}"])
+                            [".param tclk=62.5n res8=0", ".param trim128=4 trim64=4"],
+                            inputs=dcrun.ROOT / "bench/dcjumps.inc")
     codes = dcrun.run_deck(folder, deck, "dc10")
 
     try:
@@ -63,6 +63,9 @@ def main():
     middle = offsets[:-1] + np.diff(offsets) / 2
     margins = [np.min(np.abs(middle[row])) / lsb if row.any() else np.inf for row in steps]
 
+    print("# block parameters of the model")
+    for line in blocks.summary(parameters):
+        print(f"#   {line}")
     print("# model, noiseless, block parameters from the simulations above")
     for vin, code, transistors, margin in zip(inputs, model, values, margins):
         print(f"input {vin:+.4f} V reads {code} on the model ({int(code) - transistors:+d}), "

@@ -13,8 +13,7 @@ escmerge DC-input set at 2 MS/s
 .param tclk=31.25n res8=0
 .param trim128=4 trim64=4
 
-.include $ROOT/bench/dcinputs.inc
-.include $ROOT/bench/dcsteps.inc
+.include $ROOT/bench/dcjumps.inc
 .include $ROOT/bench/dcread.inc
 .include $ROOT/bench/fixture.inc
 

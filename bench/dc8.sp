@@ -13,8 +13,7 @@ escmerge DC-input set, 8-bit mode
 .param tclk=62.5n res8=1
 .param trim128=4 trim64=4
 
-.include $ROOT/bench/dcinputs.inc
-.include $ROOT/bench/dcsteps.inc
+.include $ROOT/bench/dcjumps.inc
 .include $ROOT/bench/dcread.inc
 .include $ROOT/bench/fixture.inc
 

@@ -20,8 +20,12 @@ def environment(name):
         sys.exit(f"{name}: {missing} not set")
 
 
-def write_deck(folder, header, netlist, name, title, parameters):
-    """Whole-converter deck of eight DC inputs, with the .param lines given."""
+def write_deck(folder, header, netlist, name, title, parameters, inputs=ROOT / "bench/dcsteps.inc"):
+    """Whole-converter deck of eight DC inputs, with the .param lines given.
+
+    inputs is the include that sets the eight inputs: rising steps from vfirst
+    and vstep by default, or the DC-input set in jumps (bench/dcjumps.inc).
+    """
     top = (ROOT / "circuit/escmerge.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "escmerge.spice").write_text(top)
     deck = folder / f"{name}.sp"
@@ -31,7 +35,7 @@ def write_deck(folder, header, netlist, name, title, parameters):
         f".include {netlist}\n"
         f".include {folder / 'escmerge.spice'}\n"
         + "".join(f"{line}\n" for line in parameters)
-        + f".include {ROOT / 'bench/dcsteps.inc'}\n"
+        + f".include {inputs}\n"
         f".include {ROOT / 'bench/dcread.inc'}\n"
         f".include {ROOT / 'bench/fixture.inc'}\n"
         ".end\n"

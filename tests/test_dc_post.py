@@ -79,3 +79,23 @@ def test_garbled_file_exits_nonzero(tmp_path, text):
 def test_absent_file_exits_nonzero(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "bench/dc_post.py"), str(tmp_path / "none.txt"), "--vref", "1"])
     assert run.returncode != 0
+
+
+JUMPS = [0, 7, 1, 6, 2, 5, 3, 4]
+
+
+def test_jump_order_reads_as_the_rising_set():
+    inputs, codes = dc_post.read_codes(ROOT / "tests/cases/dc_codes_jumps.txt")
+    assert list(inputs) == pytest.approx(list(INPUTS[JUMPS]), abs=1e-6)
+    assert dc_post.linearity(inputs, codes, 10, 1.0) == pytest.approx(
+        dc_post.linearity(*dc_post.read_codes(CASE), 10, 1.0))
+
+
+def test_jump_order_keeps_each_code_with_its_input():
+    codes = codes_for()
+    codes[3] += 3
+    inl, _, _ = dc_post.linearity(INPUTS[JUMPS], codes[JUMPS], 10, 1.0)
+    assert 2.0 < inl < 3.0
+    # codes paired with the rising inputs instead would read far off the line
+    inl, _, _ = dc_post.linearity(INPUTS, codes[JUMPS], 10, 1.0)
+    assert inl > 100
