@@ -43,10 +43,11 @@ CHARGE_ABOVE   = 7            # grid points above VCM (up to 1.2 V)
 RON_INPUTS     = np.round(np.arange(0.0, 1.001, 0.1), 3)
 RON_DELTA      = 0.01
 OPEN_INPUTS    = np.round(np.arange(0.0, 1.001, 0.1), 3)
-LEAK_INPUTS    = np.round(np.arange(0.0, 1.001, 0.25), 3)
+LEAK_INPUTS    = np.round(np.arange(-0.1, 1.001, 0.1), 3)
 LEAK_TOPS      = np.round(np.arange(-0.1, 1.101, 0.1), 3)
 OFFSET_LEVELS  = (0.25, 0.55)  # as in the offset deck
 OFFSET_SPAN    = 0.02
+MERGE_LEVELS   = np.round(np.arange(-0.1, 1.101, 0.1), 3)
 RESIDUE_STEPS  = 9            # moves of steps 2 to 10, each read by the settle deck
 
 
@@ -414,6 +415,58 @@ def switch_figures(records, folder):
 
 
 # ============================================================================
+# Deck 6: charge of the merging switch
+# ============================================================================
+# The merge deck holds both nodes of each array at each level and closes the
+# merging switch once per level. Its levels and read windows are written here.
+
+MERGE_CYCLE  = 12e-9
+MERGE_RAMP   = 0.5e-9
+MERGE_RISE   = 3e-9           # MERGE rises this long into each cycle
+MERGE_FALL   = 9e-9
+MERGE_BEFORE = 0.5e-9         # read window around the rise
+MERGE_AFTER  = 5e-9
+
+
+def merge_include():
+    times, levels, merge_times, merge_levels = [0.0], [MERGE_LEVELS[0]], [0.0], [0.0]
+    for k, level in enumerate(MERGE_LEVELS):
+        begin = k * MERGE_CYCLE
+        if k:
+            times += [begin, begin + MERGE_RAMP]
+            levels += [MERGE_LEVELS[k - 1], level]
+        merge_times += [begin + MERGE_RISE, begin + MERGE_RISE + 0.2e-9,
+                        begin + MERGE_FALL, begin + MERGE_FALL + 0.2e-9]
+        merge_levels += [0.0, "{vdd}", "{vdd}", 0.0]
+    walk = pwl(times, levels)
+    return generated("merge_steps.inc", [
+        "* Both nodes of each array at each level in turn",
+        f"VTOPP topp    0 {walk}",
+        f"VSUBP xap.sub 0 {walk}",
+        f"VTOPN topn    0 {walk}",
+        f"VSUBN xan.sub 0 {walk}",
+        "",
+        "* MERGE closes the switch once per level, as the logic's bridge drives it",
+        f"VMRG  merge   0 {pwl(merge_times, merge_levels)}",
+        "",
+        f".csparam merge_count={len(MERGE_LEVELS)} merge_cycle={MERGE_CYCLE:g} merge_rise={MERGE_RISE:g}",
+        f".csparam merge_before={MERGE_BEFORE:g} merge_after={MERGE_AFTER:g} "
+        f"merge_stop={len(MERGE_LEVELS) * MERGE_CYCLE:.6g}"])
+
+
+def merge_figures(records):
+    """Charge that the closing switch puts on each side's merged node, against its level."""
+    result = {}
+    for side in "pn":
+        # the sources take what the switch puts on the nodes
+        charge = values(records, [f"merge_{side}_{k}" for k in range(len(MERGE_LEVELS))])
+        if np.any(np.abs(charge) > 1e-13):
+            raise BlockError(f"merge {side}: {np.abs(charge).max():.2e} C is no switch charge")
+        result[side] = charge
+    return result
+
+
+# ============================================================================
 # Deck 4: comparator offset and noise
 # ============================================================================
 # The noise deck is the noise testbench itself with the cells of this run in
@@ -469,7 +522,7 @@ def vcm_leak_figures(records):
 # Whole set
 # ============================================================================
 
-DECKS = ("weights", "charge", "switch", "offset", "noise", "settle", "vcm_leak")
+DECKS = ("weights", "charge", "switch", "offset", "noise", "settle", "vcm_leak", "merge")
 
 
 def array_origin(netlist):
@@ -490,7 +543,8 @@ def extract(folder, header, netlist, corner):
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     setup = SETUP.format(header=header, netlist=netlist, widths=PLATE_WIDTHS)
     includes = {"charge": {"charge_walk.inc": charge_include(corner)},
-                "switch": {"switch_steps.inc": switch_include()}}
+                "switch": {"switch_steps.inc": switch_include()},
+                "merge": {"merge_steps.inc": merge_include()}}
     cpu = {}
     logs = {name: run_deck(folder, name, setup, includes.get(name, {}), cpu) for name in DECKS}
     print(f"blocks: total      {sum(cpu.values()):6.2f} s CPU", file=sys.stderr)
@@ -502,6 +556,7 @@ def extract(folder, header, netlist, corner):
     noise = noise_figure(logs["noise"])
     residue = settle_figures(read_records(logs["settle"]))
     leak_ground, leak_vref = vcm_leak_figures(read_records(logs["vcm_leak"]))
+    merge = merge_figures(read_records(logs["merge"]))
 
     sides = {}
     for side in "pn":
@@ -513,7 +568,8 @@ def extract(folder, header, netlist, corner):
             grid=charge["grid"], qx=charge[side],
             open_grid=OPEN_INPUTS.copy(), open_charge=switch[side]["open_charge"],
             ron_grid=RON_INPUTS.copy(), ron=switch[side]["ron"],
-            leak_input=LEAK_INPUTS.copy(), leak_top=LEAK_TOPS.copy(), leak=switch[side]["leak"])
+            leak_input=LEAK_INPUTS.copy(), leak_top=LEAK_TOPS.copy(), leak=switch[side]["leak"],
+            merge_grid=MERGE_LEVELS.copy(), merge_charge=merge[side])
 
     origin = array_origin(netlist)
     sources = {
@@ -533,6 +589,7 @@ def extract(folder, header, netlist, corner):
         "residue": f"settle deck, the move of each step from 2 to 10 at its next latch edge, {origin}",
         "vcm_leak_ground": "vcm_leak deck, DC operating point, plate at ground, schematic",
         "vcm_leak_vref": "vcm_leak deck, DC operating point, plate at VREF, schematic",
+        "merge_charge": f"merge deck, both nodes held, MERGE rising with a 200 ps edge, {origin}",
     }
     return Parameters(
         p=sides["p"], n=sides["n"],
@@ -577,6 +634,7 @@ def summary(parameters):
             f"{name} ron_ohm       = {side.ron.min():.0f} to {side.ron.max():.0f}",
             f"{name} open_fc       = {side.open_charge.min() * 1e15:.3f} to {side.open_charge.max() * 1e15:.3f}",
             f"{name} leak_na       = {side.leak.min() * 1e9:.3f} to {side.leak.max() * 1e9:.3f}",
+            f"{name} merge_fc      = {side.merge_charge.min() * 1e15:.3f} to {side.merge_charge.max() * 1e15:.3f}",
         ]
     comparator, drivers = parameters.comparator, parameters.drivers
     lines += [
@@ -598,6 +656,7 @@ def write_includes(folder, corner=NOMINAL):
     folder = Path(folder)
     (folder / "charge_walk.inc").write_text(charge_include(corner))
     (folder / "switch_steps.inc").write_text(switch_include())
+    (folder / "merge_steps.inc").write_text(merge_include())
 
 
 def main():

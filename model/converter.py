@@ -10,7 +10,7 @@ voltage after every plate move from
 
 where Qx is the charge of the switch, preamp and wiring from a transistor
 sweep. The sub-DAC is a node of its own from the end of track until it merges
-before comparison 3. Hold leakage adds to Q between latch edges, the VCM sag
+before comparison 3, where the merging switch adds its own charge. Hold leakage adds to Q between latch edges, the VCM sag
 moves every plate still at VCM, and the settling residue holds back part of the
 last move at the latch edge. Decisions carry the comparator's offset at the
 common mode of the moment and its noise.
@@ -103,6 +103,9 @@ class Array:
 
     def open_charge(self, vin):
         return np.interp(vin, self.side.open_grid, self.side.open_charge)
+
+    def merge_charge(self, v):
+        return np.interp(v, self.side.merge_grid, self.side.merge_charge)
 
     def leak(self, vin, v):
         side = self.side
@@ -259,8 +262,14 @@ class Converter:
             if step == decisions:
                 break
 
-            # sub-DAC merges at its step 2 levels before comparison 3
-            merged = True
+            # sub-DAC merges at its step 2 levels before comparison 3, and the
+            # closing switch adds its own charge at the merged node's voltage
+            if not merged:
+                merged = True
+                sag = self._sag(*states)
+                at_merge = self._solve(arrays, charges, states, sag, merged, voltage)
+                for side in range(2):
+                    charges[side][0] = charges[side][0] + arrays[side].merge_charge(at_merge[side])
 
             # each move raises the node found lower
             plate = step - 2

@@ -56,6 +56,11 @@ class Side:
     leak_top: np.ndarray
     leak: np.ndarray
 
+    # charge that the merging switch puts on the merged node as it closes,
+    # against the node's voltage
+    merge_grid: np.ndarray = field(default_factory=lambda: np.array([0.0, 1.0]))
+    merge_charge: np.ndarray = field(default_factory=lambda: np.zeros(2))
+
 
 @dataclass
 class Comparator:

@@ -100,7 +100,7 @@ def test_settle_rejects_a_move_that_did_not_happen():
 
 def test_committed_grid_includes_are_current(tmp_path):
     blocks.write_includes(tmp_path)
-    for name in ("charge_walk.inc", "switch_steps.inc"):
+    for name in ("charge_walk.inc", "switch_steps.inc", "merge_steps.inc"):
         assert (tmp_path / name).read_text() == (blocks.DECKS_FOLDER / name).read_text(), name
 
 

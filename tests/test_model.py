@@ -95,6 +95,32 @@ def test_a_lagging_move_is_seen_short_of_its_end():
     assert Converter(parameters).convert(*differential(0.3)) & 256 == 0
 
 
+def test_merge_charge_shifts_the_comparisons_after_the_merge():
+    # Charge on P's merged node worth +2 LSB of input moves every transition
+    # that comparisons 3 to 10 decide by 2 codes; the first two are decided
+    # before the merge, so the code's top two bits keep the input's.
+    parameters = ideal()
+    total = parameters.p.plates.sum()
+    lsb = 2.0 / 1024
+    nominal = np.floor((VDIFF + 1) * 512).astype(int)
+    for sign in (1, -1):
+        parameters.p.merge_grid = np.array([-0.2, 1.2])
+        parameters.p.merge_charge = np.full(2, sign * 2 * total * lsb)
+        codes = Converter(parameters).convert(*differential(VDIFF))
+        inside = (nominal % 256 >= 2) & (nominal % 256 <= 253)
+        assert np.array_equal(codes[inside], nominal[inside] + 2 * sign)
+        assert np.array_equal(codes >> 8, nominal >> 8)
+
+
+def test_equal_merge_charge_on_both_sides_changes_nothing():
+    parameters = ideal()
+    for side in (parameters.p, parameters.n):
+        side.merge_grid = np.array([-0.2, 1.2])
+        side.merge_charge = np.full(2, 5e-15)
+    codes = Converter(parameters).convert(*differential(VDIFF))
+    assert np.array_equal(codes, np.floor((VDIFF + 1) * 512).astype(int))
+
+
 # ============================================================================
 # Merging orders
 # ============================================================================
