@@ -38,9 +38,11 @@ VT64_2  t64_2  0 {vdd*floor(trim64/4)}
 XADC vdd 0 vref vcm inp inn clk rst_n res8 t128_0 t128_1 t128_2 t64_0 t64_1 t64_2
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 drdy escmerge
 
-* Sub-DAC start
-* MERGE is low until the logic's first clock, so each sub-DAC node floats at the
-* operating point, which then failed at some corners. Reset merges it.
-.ic v(xadc.xarp.sub)={vcm} v(xadc.xarn.sub)={vcm}
+* Held nodes start at VCM
+* Reset holds both switches open and MERGE is low until the logic's first clock,
+* so the top plates and the sub-DAC nodes float at the operating point, which
+* then failed or needed ngspice's transient fallback at some corners. Reset
+* merges the sub-DAC and the first track sets every plate.
+.ic v(xadc.xarp.sub)={vcm} v(xadc.xarn.sub)={vcm} v(xadc.topp)={vcm} v(xadc.topn)={vcm}
 
 .save v(drdy) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)

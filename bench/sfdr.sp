@@ -68,6 +68,12 @@ XDND0  lo lo bnd0  vref vcm vdd 0 plate_driver wcm={wcmd0}
 XLP topp 0 cparasitic c=10f
 XLN topn 0 cparasitic c=10f
 
+* Held top plates
+* Both switches are open at the operating point, so each top plate has no DC
+* path. Without this start the operating point was found only by ngspice's
+* transient fallback. The first track at 0.1 us sets both plates.
+.ic v(topp)={vcm} v(topn)={vcm}
+
 .save v(vdd) v(inp) v(inn) v(topp) v(topn) v(sample) v(vdds) i(vdds)
 + v(xswp.gate) v(xswp.boost) v(xswp.bottom) v(xswp.pgate) v(xswp.casc)
 + v(xswp.hold) v(xswp.holdd) v(xswp.holdbd) v(xswp.sampleb) v(xswp.samplei)
