@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* dcjumps.inc  the DC-input set, each conversion after a jump across the range
+* dcjumps.inc  the DC-input set in alternating order
 * ----------------------------------------------------------------------------
 * The including deck sets tclk. The inputs of dcinputs.inc alternate from the
 * outside in (-0.9, +0.9, -0.64, +0.64 V and so on), so the held top plates

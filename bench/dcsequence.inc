@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* dcsequence.inc  eight DC inputs, one a conversion, in the order given
+* dcsequence.inc  eight DC inputs in the order given
 * ----------------------------------------------------------------------------
 * The including file sets tclk and v1 to v8 in conversion order. Each input
 * changes a quarter conversion before the next track, while the previous

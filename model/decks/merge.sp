@@ -1,6 +1,6 @@
 escmerge charge of the merging switch
 * ----------------------------------------------------------------------------
-* merge.sp  charge that the merging switch puts on the top node as it closes
+* merge.sp  charge of the merging switch as it closes
 * ----------------------------------------------------------------------------
 * Both arrays at trim code 4 with every bottom plate at VCM. The top node and
 * the sub-DAC node of each array are held together at each level of the grid

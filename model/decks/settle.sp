@@ -1,6 +1,6 @@
 escmerge plate driver settling with both arrays
 * ----------------------------------------------------------------------------
-* settle.sp  fraction of each plate move left at the next latch edge
+* settle.sp  residue of each plate move at the next latch edge
 * ----------------------------------------------------------------------------
 * Both merged arrays at trim code 4 with their 18 drivers, the open switches
 * and the comparator (latch in reset) on the top nodes, VREF and VCM through
