@@ -641,7 +641,7 @@ def summary(parameters):
         f"unit_ff         = {unit * 1e15:.3f}",
         f"offset_uv       = {' '.join(f'{o * 1e6:.1f}' for o in comparator.offset)}",
         f"noise_uv        = {comparator.noise * 1e6:.1f}",
-        *(f"residue_step{step:<3d}  = {r:.2e}" for step, r in enumerate(drivers.residue, 2)),
+        *(f"residue_step{step:<4d}= {r:.2e}" for step, r in enumerate(drivers.residue, 2)),
         f"vcm_ground_na   = {' '.join(f'{i * 1e9:.3f}' for i in drivers.vcm_leak_ground)}",
         f"vcm_vref_na     = {' '.join(f'{i * 1e9:.4f}' for i in drivers.vcm_leak_vref)}",
     ]

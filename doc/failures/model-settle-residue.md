@@ -19,3 +19,5 @@ The settle deck now runs the move of every step from 2 to 10, alternating betwee
 The moves of C2 and D1 reach the top plate only through the merging switch, whose devices sit near threshold at slow_cold with the top plate near VCM, so a tenth of each was still to come at the latch edge with the narrow switch. The same switch slows the sub-DAC node's share of every main-DAC move, which is why the later main-DAC moves overshoot more. The widened merging switch of the drawn array takes both down by a factor of 30 or more. The sign of the early moves (sub-microvolt readings) is not significant, since the measures resolve 0.1 uV.
 
 The ramp bench at slow_cold read dnl_lsb 0.3982 and inl_lsb 0.5264 with the old deck and old widths, and 0.3908 and 0.5491 with the nine moves, the corrected sign and the new widths on the narrow merging switch.
+
+The trim bench at slow_cold over seeds 1 to 33 on this tree, with the narrow merging switch (`signoff sim signoff/escmerge.toml trim --corner slow_cold --samples 33 -j 2`), read trim_dnl 0.235 to 0.550 LSB with 5 of 33 seeds over 0.5 LSB, and those five read residues of 0.11 to 0.15 at step 9 and 0.19 to 0.23 at step 10. At slow_hot and fast_hot every residue of the model's settle deck read under 1e-5 (`signoff sim signoff/escmerge.toml ramp --corner slow_hot,fast_hot -j 2`).
