@@ -56,6 +56,11 @@ class Side:
     leak_top: np.ndarray
     leak: np.ndarray
 
+    # charge that the merging switch puts on the merged node as it closes,
+    # against the node's voltage
+    merge_grid: np.ndarray = field(default_factory=lambda: np.array([0.0, 1.0]))
+    merge_charge: np.ndarray = field(default_factory=lambda: np.zeros(2))
+
 
 @dataclass
 class Comparator:
@@ -72,7 +77,8 @@ class Drivers:
     """Plate drivers, references and their settling."""
 
     # fraction of a move still to settle at the next latch edge, for the
-    # moves of steps 2 to 10 (step 2 is the whole H side)
+    # moves of steps 2 to 10 (step 2 is the whole H side); negative where the
+    # node overshoots its settled value
     residue: np.ndarray
     # current that each plate's driver draws from VCM with its plate at
     # ground and at VREF (VCM switch off), positive out of VCM

@@ -83,6 +83,44 @@ def test_trim_word_moves_the_weight_of_c128():
         model.convert(*differential(VDIFF), trim128=8)
 
 
+def test_a_lagging_move_is_seen_short_of_its_end():
+    # +0.3 V reads 665 (bit 8 clear). With half of step 2's drop still to come
+    # at the latch edge, P looks 0.25 V higher at comparison 2 and bit 8 sets;
+    # an overshoot of the same size keeps it clear.
+    parameters = ideal()
+    assert Converter(parameters).convert(*differential(0.3)) == 665
+    parameters.drivers.residue = np.array([0.5, 0, 0, 0, 0, 0, 0, 0, 0])
+    assert Converter(parameters).convert(*differential(0.3)) >= 768
+    parameters.drivers.residue = np.array([-0.5, 0, 0, 0, 0, 0, 0, 0, 0])
+    assert Converter(parameters).convert(*differential(0.3)) & 256 == 0
+
+
+def test_merge_charge_shifts_the_comparisons_after_the_merge():
+    # Charge on P's merged node worth +2 LSB of input moves every transition
+    # that comparisons 3 to 10 decide by 2 codes; the first two are decided
+    # before the merge, so the code's top two bits keep the input's.
+    parameters = ideal()
+    total = parameters.p.plates.sum()
+    lsb = 2.0 / 1024
+    nominal = np.floor((VDIFF + 1) * 512).astype(int)
+    for sign in (1, -1):
+        parameters.p.merge_grid = np.array([-0.2, 1.2])
+        parameters.p.merge_charge = np.full(2, sign * 2 * total * lsb)
+        codes = Converter(parameters).convert(*differential(VDIFF))
+        inside = (nominal % 256 >= 2) & (nominal % 256 <= 253)
+        assert np.array_equal(codes[inside], nominal[inside] + 2 * sign)
+        assert np.array_equal(codes >> 8, nominal >> 8)
+
+
+def test_equal_merge_charge_on_both_sides_changes_nothing():
+    parameters = ideal()
+    for side in (parameters.p, parameters.n):
+        side.merge_grid = np.array([-0.2, 1.2])
+        side.merge_charge = np.full(2, 5e-15)
+    codes = Converter(parameters).convert(*differential(VDIFF))
+    assert np.array_equal(codes, np.floor((VDIFF + 1) * 512).astype(int))
+
+
 # ============================================================================
 # Merging orders
 # ============================================================================
