@@ -18,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import dc_order  # noqa: E402
 import dc_post  # noqa: E402
 import dcrun  # noqa: E402
+import trim as trim_bench  # noqa: E402  bench/trim.py, not model.trim
 from model import blocks, trim  # noqa: E402
 from model.converter import Converter  # noqa: E402
 
@@ -37,7 +38,8 @@ def main():
 
     try:
         parameters = blocks.extract(folder / "blocks", header, netlist, blocks.corner_from_environment())
-        result = trim.run_trim(Converter(parameters), np.random.default_rng(1),
+        banks, _ = trim_bench.nominal_banks(folder / "nominal", header, netlist)
+        result = trim.run_trim(Converter(parameters), np.random.default_rng(1), banks=banks,
                                vref=parameters.vref, vcm=parameters.vcm)
     except (OSError, RuntimeError, ValueError) as error:
         sys.exit(f"dc_768: model: {error}")

@@ -76,9 +76,9 @@ def nominal_banks(folder, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     typical = folder / "header_typ.spice"
     typical.write_text(nominal_header(Path(header).read_text()))
-    corner = blocks.Corner(vdd=TYPICAL_VDD, vref=1.0, vcm=0.5, temp=TYPICAL_TEMP, name="typ")
-    text = blocks.weights_deck(typical.resolve(), Path(netlist).resolve(), corner)
-    log = blocks.run_deck(folder, "weights", text, {})
+    setup = blocks.SETUP.format(header=typical.resolve(), netlist=Path(netlist).resolve(),
+                                widths=blocks.PLATE_WIDTHS)
+    log = blocks.run_deck(folder, "weights", setup, {}, {})
     arrays = blocks.weights_figures(blocks.read_records(log))
     banks = trim.TrimBanks(
         trim128=np.stack([arrays[side]["trim128"] for side in "pn"]),
