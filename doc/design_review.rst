@@ -285,9 +285,12 @@ the project's own finding on the preamplifier's load.
        step that would let it stay split longer is later work. The merging
        switch was narrowed to 0.3/0.6 um to cut the charge it injects at the
        merge, and its NMOS was widened again to 0.9 um after R36 for settling.
-     - ``merge_step`` on the extracted array in the array's own configuration.
-       The planted fault with the merging switch's gates swapped is not built;
-       the circuit fault that stands is ``preamp_load_swapped``.
+     - ``merge_step`` on the extracted array in the array's own configuration,
+       and the planted fault ``layout_merge_gates_swapped``, which swaps the
+       switch's gate lines in the drawing and the netlist alike. merge_step
+       does not see it, and ``carry_error`` catches it (3.6 LSB), because
+       the weight testbenches hold MERGE high and the swapped switch then
+       leaves the sub-DAC split.
    * - R31
      - The latch noise term divided 2kT by the DP and RP capacitance
        together.
@@ -313,3 +316,101 @@ the project's own finding on the preamplifier's load.
      - ``preamp_loop_gain`` and ``preamp_hysteresis`` with five mismatch
        samples at every corner, and the planted fault
        ``preamp_load_swapped``, which swaps the two pairs' widths.
+
+A review of the landed model, production trim and drawn array reran the trim
+at the ends of the VCM tolerance and at mismatch seeds that CI does not run,
+and converted DC inputs in an order that jumps across the range. The table
+below holds its findings R35 to R43 with the fixes taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - With VCM at 0.4995 or 0.5005 V, which the pin table allows, 4 and 7 of
+       the 20 trim samples at slow_cold read a DNL after trim over 0.5 LSB.
+       A VCM error moves codes 256 and 768 apart, which no trim word undoes.
+     - serious
+     - Margin in the DNL (R36). The trim testbench runs the whole trim again
+       on the model with VCM at each end of the tolerance, from the same
+       block simulations.
+     - ``trim_dnl_vcm_low``, ``trim_dnl_vcm_high`` (0.5 LSB),
+       ``trim_sndr_vcm_low`` and ``trim_sndr_vcm_high`` (57 dB), 20 seeds at
+       slow_cold and slow_hot, model.
+   * - R36
+     - The DNL after trim sat on codes 64, 320, 576 and 832 (and 191, 447,
+       703, 959), 0.444 LSB noiseless at slow_cold seed 13 and up to 0.61 LSB
+       on other seeds, mostly from moves still settling at the latch edge.
+     - serious
+     - Every VCM switch at least 2 um wide, no VCM decoupling on chip, a
+       0.9/0.6 um merging switch with charge dummies, as the failure note on
+       the moves left unsettled records. The model reads the residue of every
+       move of steps 2 to 10. The small capacitors left the rows beside the
+       via sites, so each bottom net's wiring follows its unit count. The
+       solver's fit carries a settling term for each decision and a bend
+       near codes 256, 512 and 768.
+     - ``settle_residue_mismatch`` and ``settle_fraction`` (1e-4 of a move,
+       ten samples at slow_cold), ``trim_dnl_noiseless`` (0.35 LSB, 20 seeds
+       at slow_cold and slow_hot), ``carry_error`` in the array's
+       configuration, and the record of ``make trim-seeds`` (40 seeds).
+   * - R37
+     - The solver took the trim elements and plate totals from the part's own
+       mismatch draw, which a tester never knows.
+     - minor
+     - The trim testbench and dc_768 run the weights deck once more on the
+       same extracted array at typ without mismatch, and the solver takes
+       those values, which the datasheet states.
+     - The trim pytests (the nominal header case) and the trim rows.
+   * - R38
+     - The hold testbench's end cases left the top plate on its input, so
+       the open switch held no voltage, and the model's leakage table
+       clamped inputs below 0 V.
+     - minor
+     - Hold cases with the L side's top plate 0.48 V above a 0.05 V input and
+       25 mV below ground above a -0.05 V input; the leakage table starts at
+       -0.1 V.
+     - ``hold_droop`` at every corner and ``hold_droop_cold``.
+   * - R39
+     - The model merged the two nodes' charges with no term for the merging
+       switch's own charge (merge_step 0.09 to 0.13 LSB).
+     - minor
+     - A merge deck measures the charge that the switch puts on the merged
+       node against its voltage on the extracted array, and the model adds
+       it at the merge.
+     - ``model_agreement``, ``order_mid`` and ``order_768``.
+   * - R40
+     - dc10_offset reads 0 LSB with nominal devices, while a part's offset
+       from mismatch is several millivolts.
+     - minor
+     - The datasheet states the offset range from the offset testbench's
+       mismatch samples beside the nominal figure.
+     - The datasheet's electrical characteristics.
+   * - R41
+     - R9 named a VCM switch of 10 um at 0.5 um, and the datasheet's
+       extracted loads predated the narrowed merging switch.
+     - minor
+     - R9 and the loads table brought up to the drawn array.
+     - This table and the datasheet's layout section.
+   * - R42
+     - A DC set with a jump between conversions stopped on a time step too
+       small at typ, and the model's switch deck stopped at slow_cold seed 33.
+     - serious
+     - The DC-input sets of dc10, dc8 and dc10_2msps run in alternating
+       order, each conversion after a jump across the range. The stop after a
+       jump is the solver's, as its failure note shows, and a command
+       testbench repeats a stopped run once with its step under 0.5 ns. The
+       switch deck's opening pair has its input wire load.
+     - ``dc10_inl``, ``dc8_inl`` and ``dc10_2msps`` at every corner; the
+       trim rows (a sample that stops gives no figure and fails).
+   * - R43
+     - convert and sfdr reached their operating point only through ngspice's
+       transient fallback.
+     - minor
+     - The fixture and sfdr start both top plates at VCM, because the open
+       switches leave them no DC path but leakage.
+     - The sign-off notes of convert and sfdr.

@@ -22,4 +22,4 @@ Cause: the stop is the solver's, at a latch regeneration, and depends only on th
 
 ## Mend
 
-No change to the circuit or the testbench removes the class, because a change that clears one stop moves the history of every later step. The command testbenches (dc10 and dc_768, through bench/dcrun.py) now run a deck that stopped on a time step too small once more with its step held under 0.5 ns, print a comment line that says so, keep the stopped log beside the run, and fail if the second run leaves a conversion out. dc8 and dc10_2msps are plain decks, which signoff voids on any ngspice error, so a repeat inside the deck would not help them; they keep the exposure until they run through the same command. After the fixture started the top plates at VCM, dc8 and dc10_2msps in the alternating order ran through at typ (`signoff sim signoff/escmerge.toml dc8 dc10_2msps --corner typ -j 2`), each with inl_lsb 0.405. They were not run at the other corners for this note.
+No change to the circuit or the testbench removes the class, because a change that clears one stop moves the history of every later step. The command testbenches (dc10 and dc_768, through bench/dcrun.py) now run a deck that stopped on a time step too small once more with its step held under 0.5 ns, print a comment line that says so, keep the stopped log beside the run, and fail if the second run leaves a conversion out. dc8 and dc10_2msps were plain decks, which signoff voids on any ngspice error, so they now run through the same command (`bench/dcset.py`) and get the same repeat. In the alternating order, dc8 ran through at typ, slow_cold, slow_hot and fast_hot and dc10_2msps at typ, slow_cold and slow_hot without a repeat (`signoff sim signoff/escmerge.toml dc8 --corner slow_cold,slow_hot,fast_hot` and the like, extracted array).
