@@ -10,9 +10,10 @@ voltage after every plate move from
 
 where Qx is the charge of the switch, preamp and wiring from a transistor
 sweep. The sub-DAC is a node of its own from the end of track until it merges
-before comparison 3, where the merging switch adds its own charge. Hold leakage adds to Q between latch edges, the VCM sag
-moves every plate still at VCM, and the settling residue holds back part of the
-last move at the latch edge. Decisions carry the comparator's offset at the
+before comparison 3, where the merging switch adds its own charge. Hold
+leakage adds to Q between latch edges, the VCM sag moves every plate still at
+VCM, and the settling residue holds back part of the last move at the latch
+edge. Decisions carry the comparator's offset at the
 common mode of the moment and its noise.
 """
 
