@@ -115,12 +115,14 @@ crossings.
 3. Results
 ==========
 
-Every figure below comes from one run of ``make crossings`` on commit
-b1f7cf4. The preamp, latch, switch and plate drivers are simulated from their
+Every figure below comes from one run of ``make crossings CROSSING_JOBS=8``
+on commit 0cfee2f, the commit of the datasheet's electrical characteristics.
+The preamp, latch, switch and plate drivers are simulated from their
 schematics with estimated junction and wire loads. The array is simulated from
 its extracted netlist (capacitance only) in hold, settle, sfdr, startup and
-convert. noise and offset hold no array. Every run completed, and the results
-are given below.
+convert. noise and offset hold no array. The override of the corners gives the
+rows with mismatch samples (offset and settle) their samples at every
+crossing. Every run completed, and the results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -137,26 +139,26 @@ are given below.
    * - hold_droop
      - 0.25 LSB
      - 0.167
-     - 0.009
-     - 0.003
-     - 0.012
-     - 0.161
+     - 0.018
+     - 0.007
+     - 0.014
+     - 0.171
      - met
    * - switch_sfdr
      - 70 dB
-     - 87.82
-     - 88.29
-     - 86.87
-     - 91.77
-     - 86.96
+     - 87.31
+     - 88.50
+     - 86.90
+     - 91.19
+     - 87.73
      - met
    * - stress_margin
      - 0 V
-     - -0.636
+     - -0.637
      - -0.826
-     - -0.728
+     - -0.726
      - -0.679
-     - -0.769
+     - -0.770
      - not met, as at every locked corner
    * - comparator_noise
      - 400 uV rms
@@ -192,19 +194,35 @@ are given below.
      - met
    * - settle_residue
      - 0.25 LSB
-     - 0.103
-     - 0.004
-     - 0.023
-     - 0.008
-     - 0.109
+     - 0.132
+     - 0.003
+     - 0.001
+     - 0.005
+     - 0.136
      - met
+   * - settle_residue_mismatch, worst of 10 samples
+     - 0.25 LSB
+     - 0.143
+     - 0.003
+     - 0.001
+     - 0.005
+     - 0.146
+     - met
+   * - settle_fraction, worst of 10 samples
+     - 1e-4
+     - 5.8e-4
+     - 1.4e-5
+     - 5.0e-6
+     - 2.2e-5
+     - 5.9e-4
+     - missed at the hot ff crossings, from the VCM sag (section 3.1)
    * - startup_convert
      - 16 LSB
+     - 6.9
+     - 6.9
+     - 6.9
+     - 6.9
      - 5.9
-     - 5.9
-     - 5.9
-     - 5.9
-     - 4.9
      - met
    * - startup_drdy
      - 0
@@ -232,23 +250,27 @@ are given below.
      - met
    * - vcm_deviation
      - 0.5 mV
-     - 0.230
-     - 0.023
-     - 0.081
-     - 0.038
-     - 0.249
+     - 0.310
+     - 0.055
+     - 0.055
+     - 0.079
+     - 0.345
      - met
 
-Apart from stress_margin, no row is missed at a crossing. The stress margin
-is worst at ff_cold_high, 0.07 V below fast_hot (-0.757 V), the worst locked
-corner. The settle residue at the two hot ff crossings matches fast_hot on
-the same tree (0.107 LSB, ``signoff sim signoff/escmerge.toml settle --corner
-fast_hot``), so neither the lower supply nor the opposite passive corner adds
-to it.
+Apart from stress_margin and settle_fraction, no row is missed at a crossing.
+The stress margin is worst at ff_cold_high, 0.07 V below fast_hot (-0.758 V),
+the worst locked corner. settle_fraction is held at slow_cold alone, because
+the settle testbench counts the VCM sag from the off switches' leakage in its
+residue on purpose. At the two hot ff crossings that sag is 0.31 to 0.35 mV,
+5.8e-4 to 5.9e-4 of the 0.12 V move that the fraction is taken on, as at
+fast_hot (5.7e-4), while the settling itself is done. vcm_deviation holds the
+sag, and it is met.
 
-The 55 runs took 1737 s in all, about 29 CPU-minutes, measured from the run
-folders. The sfdr and convert runs took about 130 s each, startup about 45 s
-and each of the others under 30 s.
+The earlier run of these crossings, on commit b1f7cf4 before the VCM switches
+got their 2 um floor, lost their VCM decoupling and the merging switch was
+widened, read hold_droop and settle_residue within 0.03 LSB of this run,
+vcm_deviation up to 0.1 mV lower, startup_convert 1 LSB lower, switch_sfdr
+within 0.8 dB and the comparator rows within 0.01 mV.
 
 3.1 VCM deviation at the hot ff crossings
 -----------------------------------------
@@ -269,32 +291,31 @@ crossings and at fast_hot are given below.
      - fast_hot
      - Against 0.5 mV
    * - convert.vcm_deviation_mv
-     - 0.230
-     - 0.249
-     - 0.247
+     - 0.310
+     - 0.345
+     - 0.312
      - met
    * - settle.vcm_dev_c128_mv
-     - -0.167
-     - -0.235
-     - -0.181
+     - -0.208
+     - -0.225
+     - -0.225
      - met
    * - settle.vcm_dev_c64_mv
-     - -0.096
-     - -0.053
-     - -0.115
+     - -0.186
+     - -0.202
+     - -0.202
      - met
    * - convert.c128_settle_mv
-     - 0.061
-     - 0.100
-     - 0.051
+     - 0.306
+     - 0.395
+     - 0.293
      - (C128's settled error)
 
-The fast_hot figures come from ``signoff sim signoff/escmerge.toml convert
---corner fast_hot`` and ``signoff sim signoff/escmerge.toml settle --corner
-fast_hot`` on the same tree. With the VCM switches sized per capacitor the
-sag at the hot ff crossings is near half the limit, and neither the lower
-supply nor the opposite passive corner moves it by more than 0.07 mV from
-fast_hot.
+The fast_hot figures come from the same CI run on commit 0cfee2f. The sag at
+the hot ff crossings stays under 70% of the limit, and neither the lower
+supply nor the opposite passive corner moves it by more than 0.04 mV from
+fast_hot. C128's settled error follows VCM, whose sag it carries since the
+VCM decoupling was removed.
 
 4. Failures
 ===========

@@ -74,10 +74,10 @@ The table below holds the findings of the first review.
      - serious
      - Short block runs per trim sample; faults on short benches.
      - CI logs the elapsed time of each testbench run and the CPU time of its
-       ngspice runs. At reltol 1e-4 convert, dc10_2msps and power run over
-       their budgets, and the ngspice runs of a trim sample take 17 to 32 s
-       of CPU against 20 s with the model, though the whole CI took 20.6
-       minutes on 8 cores.
+       ngspice runs. At reltol 1e-4 convert, dc10, dc8, dc10_2msps and power
+       run over their budgets, and the ngspice runs of a trim sample take 23
+       to 40 s of CPU against 20 s with the model, though the whole CI took
+       23.7 minutes on 8 cores (run on commit 0cfee2f).
    * - R8
      - A PMOS pair with a saturated tail does not fit under 1.08 V at 0.5 V
        common mode at slow_cold.
