@@ -269,7 +269,7 @@ The flow figures of the CI run of section 7 are listed below.
 | Violations | 0 |
 | Placed cell area | 7004 um2 in 490 cells, besides fill |
 | Core and die | 12418 um2 core, 148.6 x 148.6 um die |
-| Run time | 108 s on two threads |
+| Run time | 99 s on two threads |
 
 ## 12. Verification
 
