@@ -621,7 +621,8 @@ def from_environment(subfolder="blocks"):
 
 def summary(parameters):
     """Printable lines of the main figures."""
-    unit = parameters.p.plates[:6].sum() / 252
+    # C128 and C64 are drawn one unit short, so the main DAC holds 250 units at code 0.
+    unit = parameters.p.plates[:6].sum() / 250
     lines = []
     for name, side in (("p", parameters.p), ("n", parameters.n)):
         lines += [
