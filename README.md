@@ -67,7 +67,6 @@ The targets below run outside sign-off, and their results are recorded in `doc/`
 |---|---|
 | `make crossings` | Each block's shortest testbench at the five corner crossings that the locked corners leave out |
 | `make trim-seeds` | The trim testbench at 40 mismatch seeds at slow_cold and slow_hot |
-| `make flow` | The SAR logic through the OpenROAD flow |
 | `make layout-plot`, `make trim-plots` | The datasheet's layout picture and trim curves |
 
 ## 4. Tools
