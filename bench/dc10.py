@@ -15,31 +15,13 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-import dc_post  # noqa: E402
-import dcrun  # noqa: E402
+import dcset  # noqa: E402
 from model import blocks  # noqa: E402
 from model.converter import Converter  # noqa: E402
 
+
 def main():
-    folder, header, netlist = dcrun.environment("dc10")
-    try:
-        vref = float(os.environ["SIGNOFF_VREF"])
-    except KeyError as missing:
-        sys.exit(f"dc10: {missing} not set")
-
-    deck = dcrun.write_deck(folder, header, netlist, "dc10", "escmerge DC-input set, 10-bit",
-                            [".param tclk=62.5n res8=0", ".param trim128=4 trim64=4"],
-                            inputs=dcrun.ROOT / "bench/dcjumps.inc")
-    codes = dcrun.run_deck(folder, deck, "dc10")
-
-    try:
-        inputs, values = dc_post.read_codes(codes)
-        print("# transistors, extracted array")
-        for vin, code in zip(inputs, values):
-            print(f"input {vin:+.4f} V reads {code}")
-        dc_post.report(inputs, values, 10, vref)
-    except (OSError, ValueError) as error:
-        sys.exit(f"dc10: {error}")
+    folder, header, netlist, _, inputs, values = dcset.convert_set("dc10", 10)
 
     # ========================================================================
     # Model on the same inputs

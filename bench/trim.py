@@ -22,6 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import dcrun  # noqa: E402
 from model import blocks, trim  # noqa: E402
 from model.converter import Converter  # noqa: E402
+from model.parameters import MAIN_UNITS  # noqa: E402
 
 # VCM at the ends of the pin table's tolerance
 VCM_ENDS = {"low": 0.4995, "high": 0.5005}
@@ -30,8 +31,6 @@ VCM_ENDS = {"low": 0.4995, "high": 0.5005}
 # Nominal array, as a tester knows it
 # ============================================================================
 
-# C128 and C64 are drawn one unit short, so the main DAC holds 250 units at code 0.
-MAIN_UNITS = 250
 TYPICAL_SECTION = {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "hbt": "hbt_typ", "dio": "dio_tt"}
 TYPICAL_TEMP = 27
 TYPICAL_VDD = 1.2

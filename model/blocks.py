@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model.parameters import PLATES, Comparator, Drivers, Parameters, Side  # noqa: E402
+from model.parameters import MAIN_UNITS, PLATES, Comparator, Drivers, Parameters, Side  # noqa: E402
 
 # ============================================================================
 # Settings
@@ -621,8 +621,7 @@ def from_environment(subfolder="blocks"):
 
 def summary(parameters):
     """Printable lines of the main figures."""
-    # C128 and C64 are drawn one unit short, so the main DAC holds 250 units at code 0.
-    unit = parameters.p.plates[:6].sum() / 250
+    unit = parameters.p.plates[:6].sum() / MAIN_UNITS
     lines = []
     for name, side in (("p", parameters.p), ("n", parameters.n)):
         lines += [

@@ -16,6 +16,9 @@ PLATES = ("c128", "c64", "c32", "c16", "c8", "c4", "c2", "d1", "d0")
 MAIN = slice(0, 6)
 SUB = slice(6, 9)
 
+# C128 and C64 are drawn one unit short, so the main DAC holds 250 units at trim code 0.
+MAIN_UNITS = 250
+
 
 @dataclass
 class Side:
