@@ -24,7 +24,7 @@ from model import blocks, trim  # noqa: E402
 from model.converter import Converter  # noqa: E402
 from model.parameters import MAIN_UNITS  # noqa: E402
 
-# VCM at the ends of the pin table's tolerance
+# VCM half a millivolt either side of VREF/2
 VCM_ENDS = {"low": 0.4995, "high": 0.5005}
 
 # ============================================================================

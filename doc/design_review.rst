@@ -320,7 +320,8 @@ the project's own finding on the preamplifier's load.
 A review of the landed model, production trim and drawn array reran the trim
 at the ends of the VCM tolerance and at mismatch seeds that CI does not run,
 and converted DC inputs in an order that jumps across the range. The table
-below holds its findings R35 to R43 with the fixes taken.
+below holds its findings R35 to R43 with the fixes taken, and R44 from the
+sign-off of the trim at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -414,3 +415,9 @@ below holds its findings R35 to R43 with the fixes taken.
      - The fixture and sfdr start both top plates at VCM, because the open
        switches leave them no DC path but leakage.
      - The sign-off notes of convert and sfdr.
+   * - R44
+     - The SNDR after trim is lowest at fast_hot, where no trim row ran.
+     - serious
+     - The specification's trim rows run at fast_hot too, and the pin table
+       narrows VCM to what holds there.
+     - ``trim_sndr``, ``trim_dnl``, ``trim_sndr_59`` at three corners.

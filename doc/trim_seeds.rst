@@ -9,9 +9,10 @@ escmerge production trim over many seeds
 1. Run
 ======
 
-The trim rows of sign-off hold 20 mismatch seeds at slow_cold and slow_hot.
+The trim rows of sign-off hold 20 mismatch seeds, the specification's at
+slow_cold, slow_hot and fast_hot and the project's at slow_cold and slow_hot.
 ``make trim-seeds`` runs the trim testbench outside sign-off at 40 seeds at
-both corners::
+slow_cold and slow_hot::
 
    signoff sim signoff/escmerge.toml trim --samples 40 --corner slow_cold,slow_hot -j 4 --out build/trim_seeds
 

@@ -25,7 +25,7 @@ TRIM128[2:0], TRIM64[2:0] --> trim banks of both arrays
 
 ## 2. Results
 
-The main figures are listed below. They come from one clean-clone run of `.ci/run` on commit 0cfee2f at the four corners of the locked limits: typ (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and fast_hot (ff, 1.32 V, 105 C). Transistor figures hold the extracted DAC array with the schematics of the other blocks, and the figures after trim come from the model. The datasheet gives every row with its corner and source.
+The main figures are listed below. They come from one clean-clone run of `.ci/run` on commit ec277a2 at the four corners of the locked limits: typ (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 105 C) and fast_hot (ff, 1.32 V, 105 C). Transistor figures hold the extracted DAC array with the schematics of the other blocks, and the figures after trim come from the model. The datasheet gives every row with its corner and source.
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
@@ -36,19 +36,20 @@ The main figures are listed below. They come from one clean-clone run of `.ci/ru
 | switch_sfdr | at least 70 dB | 83.2 dB at slow_cold | schematic switch, extracted array | met |
 | comparator_noise | at most 400 uV rms | 329 uV rms at slow_hot | schematic, estimate | met |
 | power, typ, 1 MS/s | at most 80 uW | 21.8 uW | extracted | met |
-| trim_sndr, 20 seeds at slow_cold and slow_hot | at least 57 dB | 58.68 dB at slow_hot | model | met |
-| trim_dnl, 20 seeds at slow_cold and slow_hot | at most 0.5 LSB | 0.365 LSB at slow_cold | model | met |
-| trim_dnl_noiseless (project), the same seeds | at most 0.35 LSB | 0.300 LSB at slow_cold | model | met |
-| trim_dnl_vcm_low, trim_dnl_vcm_high (project), VCM at 0.4995 and 0.5005 V | at most 0.5 LSB | 0.377 and 0.498 LSB at slow_hot | model | met |
+| trim_sndr, 20 seeds at slow_cold, slow_hot and fast_hot | at least 57 dB | 58.15 dB at fast_hot seed 10 | model | met |
+| trim_dnl, 20 seeds at slow_cold, slow_hot and fast_hot | at most 0.5 LSB | 0.365 LSB at slow_cold seed 8 | model | met |
+| trim_dnl_noiseless (project), the same seeds at slow_cold and slow_hot | at most 0.35 LSB | 0.300 LSB at slow_cold seed 8 | model | met |
+| trim_dnl_vcm_low, trim_dnl_vcm_high (project), VCM at 0.4995 and 0.5005 V, slow_cold and slow_hot | at most 0.5 LSB | 0.377 and 0.498 LSB at slow_hot seed 18 | model | met |
+| DNL after trim at fast_hot with VCM at 0.4995 V, printed by the trim testbench | at most 0.5 LSB | 0.518 LSB at fast_hot seed 18, 3 of 20 seeds over | model | not met |
 | settle_fraction (project), 10 seeds at slow_cold | at most 1e-4 of a move | 5.0e-6 | schematic drivers, extracted array | met |
-| trim_sndr_59 (stretch) | at least 59 dB | 58.68 dB at slow_hot | model | not met |
+| trim_sndr_59 (stretch) | at least 59 dB | 58.15 dB at fast_hot seed 10 | model | not met |
 | dc10_2msps (stretch) | at most 3 LSB | 0.845 LSB at fast_hot | extracted | met |
 | logic_bench, logic_reset | 0 | 0 | logic | met |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 0.536 ns, 0.122 ns | logic flow | met |
 | flow_violations | 0 | 0 | logic flow | met |
 | stress_margin (project) | at least 0 V | -0.758 V at fast_hot | schematic | not met |
 
-Every other row holds at every corner, as the datasheet lists. The noise figure is an estimate, because ngspice has no periodic noise analysis. The full scale is plus or minus alpha VREF with alpha 0.959 to 0.964, set by the 81 fF that the top node carries outside the moving capacitance. The datasheet's last section lists the limits not met, the rows with little to spare and what was not run.
+Every other row holds at every corner, as the datasheet lists. The noise figure is an estimate, because ngspice has no periodic noise analysis. The full scale is plus or minus alpha VREF with alpha 0.959 to 0.964, set by the 81 fF that the top node carries outside the moving capacitance. With VCM 0.5 mV below VREF/2 the DNL after trim misses at fast_hot, so the pin table holds VCM from VREF/2 to 0.5 mV above it. The datasheet's last section lists the limits not met, the rows with little to spare and what was not run.
 
 ## 3. Sign-off and use
 

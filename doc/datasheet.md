@@ -16,7 +16,7 @@ The macro pins are listed in the table below.
 |---|---|---|
 | VDD, VSS | supply | 1.2 V supply and ground, analog and logic |
 | VREF | input | 1.0 V reference, 100 ohm source or lower |
-| VCM | input | 0.5 V reference, 1 kohm source or lower, equal to VREF/2 within 0.5 mV |
+| VCM | input | 0.5 V reference, 1 kohm source or lower, from VREF/2 to 0.5 mV above it (section 7) |
 | INP, INN | input | Differential input, 0 to 1.0 V each, common mode within VCM plus or minus 50 mV |
 | CLK | input | Conversion clock, 16 times the sample rate (16 MHz at 1 MS/s) |
 | RST_N | input | Synchronous reset, active low |
@@ -99,7 +99,7 @@ A trim word must not change during a conversion. The procedure is `model/trim.py
 
 ## 7. Electrical characteristics
 
-Every figure in this section comes from one clean-clone run of `.ci/run` on commit 0cfee2f (`signoff run` on `signoff/escmerge.toml` and `signoff/cap_array.toml`, 23.7 minutes on 8 cores), at the four corners of section 3 unless a row names fewer. The source column says whether a figure comes from the transistors with the extracted array (extracted), from the transistor schematics of blocks that are not drawn (schematic), from the model of section 9, or from the logic flow.
+Every figure in this section comes from one clean-clone run of `.ci/run` on commit ec277a2 (`signoff run` on `signoff/escmerge.toml` and `signoff/cap_array.toml`, 23.6 minutes on 8 cores), at the four corners of section 3 unless a row names fewer. The source column says whether a figure comes from the transistors with the extracted array (extracted), from the transistor schematics of blocks that are not drawn (schematic), from the model of section 9, or from the logic flow.
 
 The rows of the specification are listed below with their worst figure.
 
@@ -116,9 +116,9 @@ The rows of the specification are listed below with their worst figure.
 | switch_sfdr, switch pair on the arrays, 64 coherent samples | at least 70 dB | 83.2 dB | slow_cold | 83.2 to 97.3 | schematic switch, extracted array |
 | comparator_noise, input-referred, estimated | at most 400 uV rms | 329 uV rms | slow_hot | 274 to 329 | schematic, .noise estimate |
 | power, analog, VREF and VCM included | at most 80 uW | 21.8 uW | typ | typ only | extracted |
-| trim_sndr, after trim, 20 seeds | at least 57 dB | 58.68 dB | slow_hot seed 14 | 58.68 to 59.77 | model |
-| trim_dnl, largest DNL after trim, 20 seeds | at most 0.5 LSB | 0.365 LSB | slow_cold seed 8 | 0.141 to 0.365 | model |
-| trim_sndr_59 (stretch) | at least 59 dB | 58.68 dB | slow_hot seed 14 | 4 of 40 below 59 dB | model |
+| trim_sndr, after trim, 20 seeds at slow_cold, slow_hot and fast_hot | at least 57 dB | 58.15 dB | fast_hot seed 10 | 58.15 to 59.77 | model |
+| trim_dnl, largest DNL after trim, the same seeds | at most 0.5 LSB | 0.365 LSB | slow_cold seed 8 | 0.141 to 0.365 | model |
+| trim_sndr_59 (stretch) | at least 59 dB | 58.15 dB | fast_hot seed 10 | 17 of 60 below 59 dB | model |
 | logic_bench, self-checking testbench | 0 failures | 0 | typ | | logic |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | typ | | logic |
 | flow_setup_slack, slow and fast with 5% derate | at least 0 ns | 0.536 ns | slow | | logic flow, routed |
@@ -128,9 +128,9 @@ The rows of the specification are listed below with their worst figure.
 
 The DC-input sets run in alternating order, so every conversion follows a jump across the range. At slow_hot the model read one code apart from the transistors at +0.6429 and -0.6429 V, which lie 0.02 LSB from a transition of the model, and it read the transistors' code for every other input at every corner. The other inputs lay 0.01 to 0.48 LSB from a model transition. dc10_offset reads 0 because the testbench holds nominal devices on a symmetric input set. The offset of a part comes from the comparator's mismatch, and over the offset testbench's 20 samples (five at each corner) it read -5.16 to +3.22 mV, about -2.6 to +1.6 LSB at the input.
 
-The trim rows run at slow_cold and slow_hot, with mismatch on the array, the switches and the comparator at each of 20 fixed seeds. Over the 40 samples the sine read -0.51 dBFS in codes (against a sine of 512 codes peak), no sample held an end code, the full scale read plus or minus 0.958 to 0.970 V, and the trim chose (4, 3) in 34 samples and (5, 4) in 6. The largest DNL before trim read 0.15 to 0.39 LSB, and the largest INL after trim 0.39 to 0.58 LSB (endpoint). The noise figure is an estimate: ngspice has no periodic noise analysis, so the noise testbench takes the preamp's whole-band output noise at its decision point over its low-frequency gain and adds the latch's kT/C over its integrating capacitance through that gain.
+The trim rows of the specification run at slow_cold, slow_hot and fast_hot, with mismatch on the array, the switches and the comparator at each of 20 fixed seeds. Over the 60 samples the sine read -0.51 to -0.52 dBFS in codes (against a sine of 512 codes peak), no sample held an end code, the full scale read plus or minus 0.951 to 0.970 V, and the trim chose (4, 3) in 43 samples, (5, 4) in 16 and (5, 3) in 1. The largest DNL before trim read 0.15 to 0.41 LSB, and the largest INL after trim 0.39 to 0.76 LSB (endpoint). The SNDR after trim is lowest at fast_hot, 58.15 to 59.19 dB with 13 of 20 samples below 59 dB, where the largest DNL after trim reads 0.300 LSB (seed 9) and the INL after trim 0.51 to 0.76 LSB. The noise figure is an estimate: ngspice has no periodic noise analysis, so the noise testbench takes the preamp's whole-band output noise at its decision point over its low-frequency gain and adds the latch's kT/C over its integrating capacitance through that gain.
 
-The project's own rows on the whole converter and its blocks are listed below.
+The project's own rows on the whole converter and its blocks are listed below. Its trim rows hold 20 seeds at slow_cold and slow_hot.
 
 | Row | Limit | Worst figure | Corner | Over the corners | Source |
 |---|---|---|---|---|---|
@@ -147,9 +147,9 @@ The project's own rows on the whole converter and its blocks are listed below.
 | untrimmed_missing_codes, tester ramp at trim code 4 | 0 | 0 | every corner | 0 | model |
 | untrimmed_dnl (reported) | none | 0.223 LSB | typ | 0.200 to 0.223 | model |
 | threshold_error (reported), the split's worst comparison at full scale | none | 0.333 LSB | fast_hot | 0.289 to 0.333 | model, linear node |
-| trim_dnl_noiseless, noiseless ramp at the written words, 20 seeds | at most 0.35 LSB | 0.300 LSB | slow_cold seed 8 | 0.097 to 0.300 | model |
-| trim_dnl_vcm_low, whole trim with VCM at 0.4995 V, 20 seeds | at most 0.5 LSB | 0.377 LSB | slow_hot seed 18 | 0.232 to 0.377 | model |
-| trim_dnl_vcm_high, whole trim with VCM at 0.5005 V, 20 seeds | at most 0.5 LSB | 0.498 LSB | slow_hot seed 18 | 0.274 to 0.498 | model |
+| trim_dnl_noiseless, noiseless ramp at the written words | at most 0.35 LSB | 0.300 LSB | slow_cold seed 8 | 0.097 to 0.300 | model |
+| trim_dnl_vcm_low, whole trim with VCM at 0.4995 V | at most 0.5 LSB | 0.377 LSB | slow_hot seed 18 | 0.232 to 0.377 | model |
+| trim_dnl_vcm_high, whole trim with VCM at 0.5005 V | at most 0.5 LSB | 0.498 LSB | slow_hot seed 18 | 0.274 to 0.498 | model |
 | trim_sndr_vcm_low, the same, SNDR | at least 57 dB | 58.70 dB | slow_hot seed 14 | 58.70 to 59.76 | model |
 | trim_sndr_vcm_high, the same, SNDR | at least 57 dB | 58.77 dB | slow_hot seed 14 | 58.77 to 59.84 | model |
 | stress_margin, supply less the largest device voltage of the switch | at least 0 V | -0.758 V | fast_hot | -0.758 to -0.692 | schematic |
@@ -161,6 +161,18 @@ The project's own rows on the whole converter and its blocks are listed below.
 | startup_drdy, DRDY before a full track | 0 | 0 | every corner | 0 | extracted |
 
 trim_dnl_vcm_high holds with 0.002 LSB to spare at slow_hot seed 18, and at 40 seeds it misses at slow_hot seed 25 (0.508 LSB), as the document on the trim over many seeds records. The VCM error of 0.5 mV moves codes 256 and 768 by 0.25 LSB in opposite directions, which no trim word undoes, on top of the narrowest of codes 255 and 767.
+
+The trim testbench prints the same figures at fast_hot, where the project's trim rows are not held. They are listed below beside the worst figure of the two slow corners.
+
+| Figure | Limit | slow_cold and slow_hot | fast_hot |
+|---|---|---|---|
+| Noiseless DNL at the written words | at most 0.35 LSB | 0.300 LSB, slow_cold seed 8 | 0.267 LSB, seed 9 |
+| DNL after trim, VCM at 0.4995 V | at most 0.5 LSB | 0.377 LSB, slow_hot seed 18 | 0.518 LSB, seed 18, over 0.5 LSB at seeds 13, 15 and 18 |
+| DNL after trim, VCM at 0.5005 V | at most 0.5 LSB | 0.498 LSB, slow_hot seed 18 | 0.423 LSB, seed 18 |
+| SNDR after trim, VCM at 0.4995 V | at least 57 dB | 58.70 dB, slow_hot seed 14 | 58.08 dB, seed 13 |
+| SNDR after trim, VCM at 0.5005 V | at least 57 dB | 58.77 dB, slow_hot seed 14 | 58.11 dB, seed 13 |
+
+With VCM 0.5 mV below VREF/2 the DNL after trim at fast_hot exceeds 0.5 LSB at three of the 20 seeds, and section 13 lists that case as failing. The leakage of the off VCM switches lowers VCM by up to 0.31 mV at fast_hot (vcm_deviation), on top of the error at the pin. The pin table therefore allows VCM from VREF/2 to 0.5 mV above it. Every corner holds 0.5 LSB at both ends of that window (0.5000 and 0.5005 V), and no VCM inside it was run.
 
 The array's own configuration (corners tt, slow_cold and fast_hot) passes DRC with no error and LVS with a match, and holds the rows below on the extracted array alone. Its mismatch samples run at tt.
 
@@ -175,7 +187,7 @@ The full scale is plus or minus alpha VREF. The top node carries 81 fF outside t
 
 ## 8. Curves
 
-The curves below come from the trim testbench's record of slow_hot seed 14, the sample with the lowest SNDR after trim in the CI run of section 7 (`make trim-plots`, `tools/plot_trim.py`). They are model figures. The first figure gives the transfer through code 768 and the DNL and INL over every code before trim (trim code 4) and after it, from the tester's histograms. At this sample the solver wrote (5, 4), whose largest DNL is lower than that of (4, 4) but whose INL is higher, because it weighs the DNL alone.
+The curves below come from the trim testbench's record of fast_hot seed 10, the sample with the lowest SNDR after trim in the CI run of section 7 (`make trim-plots`, `tools/plot_trim.py`). They are model figures. The first figure gives the transfer through code 768 and the DNL and INL over every code before trim (trim code 4) and after it, from the tester's histograms. At this sample the solver wrote (5, 4), whose largest DNL is lower than that of (4, 4) but whose INL is higher, because it weighs the DNL alone.
 
 ![linearity before and after trim](trim_linearity.png)
 
@@ -240,7 +252,7 @@ The leaf blocks are listed below with the sizes that set their performance.
 
 No block needs a start-up circuit. The preamp's tail current is set by a resistor through a plain mirror with no self-biased loop, and its cross-coupled load keeps a loop gain under one (preamp_loop_gain), so the preamp has one operating point. The latch resets every clock period, and the logic and the switch's boost capacitor start from reset.
 
-The wiring loads that the extraction adds to each net of the array are listed below (pex of `signoff run signoff/cap_array.toml` in the CI run of section 7, capacitance only). The plates' own cap_cmim capacitance and the devices' junctions are not in this table.
+The wiring loads that the extraction adds to each net of the array are listed below (pex of `signoff run signoff/cap_array.toml` in the clean-clone CI run on commit 0cfee2f, capacitance only, whose drawing is that of section 7). The plates' own cap_cmim capacitance and the devices' junctions are not in this table.
 
 | Net | Wiring in all (fF) | To VSS and VDD | To TOP | To the sub-DAC node | To other bottom plates |
 |---|---|---|---|---|---|
@@ -269,7 +281,7 @@ The flow figures of the CI run of section 7 are listed below.
 | Violations | 0 |
 | Placed cell area | 7004 um2 in 490 cells, besides fill |
 | Core and die | 12418 um2 core, 148.6 x 148.6 um die |
-| Run time | 99 s on two threads |
+| Run time | 96 s on two threads |
 
 ## 12. Verification
 
@@ -292,7 +304,7 @@ Every whole-converter testbench feeds the inputs through 1 kohm, VREF through 10
 | startup | First conversion after reset from an uncharged start |
 | settle | Both arrays and drivers, steps 2 to 4, residue at the latch edge against the settled value of a second run with VCM held at its source, VREF and VCM loaded, and each move's unsettled part as a fraction of the move. Ten mismatch samples at slow_cold. |
 | ramp | The model's blocks at the corner, then the model at trim code 4: a tester ramp of 256 hits per code (missing codes, DNL, INL, full scale), each comparison's threshold error, and the letter's merging order on the extracted Cp |
-| trim | The model's blocks at the corner and mismatch seed and the weights deck on the nominal array at typ, then the production trim of section 6 at VCM = 0.5000 V with the noiseless DNL at the written words, and the whole trim again at VCM = 0.4995 and 0.5005 V. 20 seeds at slow_cold and slow_hot. |
+| trim | The model's blocks at the corner and mismatch seed and the weights deck on the nominal array at typ, then the production trim of section 6 at VCM = 0.5000 V with the noiseless DNL at the written words, and the whole trim again at VCM = 0.4995 and 0.5005 V. 20 seeds at slow_cold, slow_hot and fast_hot. |
 | logic | Verilator testbench against the threshold equations, and the Icarus reset test |
 | flow | The SAR logic through the OpenROAD flow to routing and the KLayout deck (section 11) |
 | weights (cap_array) | The extracted array alone at trim code 4, weight errors of C128 to C4 against the binary ratio, the unit and the top node's own load, ten mismatch samples at each corner |
@@ -318,7 +330,8 @@ The limits below are not met. `signoff/pending` lists them with their reasons, a
 | Row | Limit | Best or worst figure | Reason |
 |---|---|---|---|
 | stress_margin | at least 0 V | -0.69 V at slow_hot, -0.76 V at fast_hot, CROSSINGSTRESS | The sampling switch's cascoded gate pull-down sees 1.8 to 2.1 V for about 100 ps at turn-off. Six versions were tried, as the design failure note on the switch's discharge stress records. |
-| trim_sndr_59 (stretch) | at least 59 dB | 58.68 dB at slow_hot seed 14, 4 of 40 samples below (6 of 80 at 40 seeds) | Comparator noise of 274 to 329 uV rms (estimate) is the largest term after quantization. The solver weighs the DNL alone, and where it writes (5, 4) the INL after trim rises (section 8). |
+| trim_sndr_59 (stretch) | at least 59 dB | 58.15 dB at fast_hot seed 10, 17 of 60 samples below (13 of them at fast_hot) | Comparator noise of 274 to 329 uV rms (estimate) is the largest term after quantization. The INL after trim is largest at fast_hot (0.51 to 0.76 LSB), where the hold leakage and the VCM sag are largest too. The solver weighs the DNL alone, and where it writes (5, 4) the INL after trim rises (section 8). |
+| DNL after trim at fast_hot with VCM at 0.4995 V | at most 0.5 LSB | 0.518 LSB at fast_hot seed 18, over at seeds 13, 15 and 18 of 20 | The VCM sag of up to 0.31 mV at fast_hot adds to the error at the pin, and no trim word undoes a VCM error. The pin table's VCM window is narrowed to VREF/2 to 0.5 mV above it (section 7). |
 
 The rows below are met in sign-off with little to spare, or miss on mismatch seeds that sign-off does not run.
 
@@ -333,5 +346,6 @@ The items below were not run or not built, and no figure in this datasheet stand
 - The model is compared with the transistors on the eight DC inputs of dc10 only. Its top-node charge grid is 0.1 V, it takes the mean of both sides' charge tables and the comparator noise as the .noise estimate, and it does not carry the merging switch's charge when the sub-DAC splits.
 - Mismatch of the array and comparator inside the whole converter on transistors is not run. It runs on the model (trim rows), on the array alone (weight_error, carry_error) and on the drivers and arrays (settle_residue_mismatch, settle_fraction).
 - The DC-input sets and power are not run at the corner crossings, and no transistor linearity record holds more than eight DC inputs.
+- The trim testbench runs VCM at 0.4995, 0.5000 and 0.5005 V only, and the trim over 40 seeds (`make trim-seeds`) has not been run at fast_hot.
 - The flow's own LVS and any timing of the routed logic at 32 MHz are not run. The routed logic's metal density is left to the macro's fill.
-- CPU time runs over the budget of the architecture in places. In the CI run of section 7, with all eight cores busy, one trim sample took 36 to 56 s, of which its ngspice runs took 23 to 40 s of CPU, against 20 s with the model. convert (115 to 164 s against 1 min), dc10_2msps (260 to 291 s against 2 min), power (287 s against 3 min), sfdr at slow_cold (218 s against 3 min) and dc10 and dc8 (up to 338 and 292 s against 4 min) ran over their budgets. The whole `.ci/run` took 23.7 minutes on 8 cores (169 CPU-minutes).
+- CPU time runs over the budget of the architecture in places. In the CI run of section 7, with all eight cores busy, one trim sample took 31 to 49 s, of which its ngspice runs took 20 to 36 s of CPU, against 20 s with the model. convert (123 to 158 s against 1 min), dc10_2msps (190 to 215 s against 2 min), power (241 s against 3 min) and dc10 (up to 281 s against 4 min) ran over their budgets. The whole `.ci/run` took 23.6 minutes on 8 cores (169 CPU-minutes), with 60 trim samples.
