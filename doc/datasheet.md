@@ -329,7 +329,7 @@ The limits below are not met. `signoff/pending` lists them with their reasons, a
 
 | Row | Limit | Best or worst figure | Reason |
 |---|---|---|---|
-| stress_margin | at least 0 V | -0.69 V at slow_hot, -0.76 V at fast_hot, CROSSINGSTRESS | The sampling switch's cascoded gate pull-down sees 1.8 to 2.1 V for about 100 ps at turn-off. Six versions were tried, as the design failure note on the switch's discharge stress records. |
+| stress_margin | at least 0 V | -0.69 V at slow_hot, -0.76 V at fast_hot, -0.83 V at the crossing ff_cold_high (ff, 1.32 V, -40 C, `make crossings` on 0cfee2f) | The sampling switch's cascoded gate pull-down sees 1.8 to 2.1 V for about 100 ps at turn-off. Six versions were tried, as the design failure note on the switch's discharge stress records. |
 | trim_sndr_59 (stretch) | at least 59 dB | 58.15 dB at fast_hot seed 10, 17 of 60 samples below (13 of them at fast_hot) | Comparator noise of 274 to 329 uV rms (estimate) is the largest term after quantization. The INL after trim is largest at fast_hot (0.51 to 0.76 LSB), where the hold leakage and the VCM sag are largest too. The solver weighs the DNL alone, and where it writes (5, 4) the INL after trim rises (section 8). |
 | DNL after trim at fast_hot with VCM at 0.4995 V | at most 0.5 LSB | 0.518 LSB at fast_hot seed 18, over at seeds 13, 15 and 18 of 20 | The VCM sag of up to 0.31 mV at fast_hot adds to the error at the pin, and no trim word undoes a VCM error. The pin table's VCM window is narrowed to VREF/2 to 0.5 mV above it (section 7). |
 
